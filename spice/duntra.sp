@@ -1,0 +1,57 @@
+* ----------------------------------------------------------------------------
+* duntra.sp  Duntra 2 MHz gm-C low-pass filter, top level
+* ----------------------------------------------------------------------------
+
+.subckt duntra vdd vss in vcm out iref trim0 trim1 trim2 trim3 trim4
+
+* ----------------------------------------------------------------------------
+* Bias and trim
+* ----------------------------------------------------------------------------
+
+xbias  vdd vss iref nref nbs                                   bias_gen
+xdac   vdd vss nref trim0 trim1 trim2 trim3 trim4
++      tail1 tail2 tail3 tail4                                 trim_dac
+
+* ----------------------------------------------------------------------------
+* Two-integrator loop
+* ----------------------------------------------------------------------------
+
+* gm1 and gm2 integrate onto int, gm3 and gm4 onto lp
+xgm1   vdd vss in   vcm  int  tail1 nbs                        ota
+xgm2   vdd vss vcm  lp   int  tail2 nbs                        ota
+xgm3   vdd vss int  vcm  lp   tail3 nbs                        ota
+xgm4   vdd vss vcm  lp   lp   tail4 nbs                        ota
+
+* C1 = 2 C2 sets Q = 0.707, both from one 500 um^2 unit (1.0 pF)
+xc1a   int  vss  sky130_fd_pr__cap_mim_m3_1  w=25  l=20
+xc1b   int  vss  sky130_fd_pr__cap_mim_m3_1  w=25  l=20
+xc1c   int  vss  sky130_fd_pr__cap_mim_m3_1  w=25  l=20
+xc1d   int  vss  sky130_fd_pr__cap_mim_m3_1  w=25  l=20
+xc2a   lp   vss  sky130_fd_pr__cap_mim_m3_1  w=25  l=20
+xc2b   lp   vss  sky130_fd_pr__cap_mim_m3_1  w=25  l=20
+
+* ----------------------------------------------------------------------------
+* Output
+* ----------------------------------------------------------------------------
+
+xbuf   vdd vss lp out nref                                     out_buffer
+
+* ----------------------------------------------------------------------------
+* Estimated wire loads
+* ----------------------------------------------------------------------------
+
+* Estimates, not extraction: about 0.2 fF/um of metal 1 to 3 over the
+* routes expected in the floorplan.
+cw_int    int    vss  30f
+cw_lp     lp     vss  40f
+cw_in     in     vss  15f
+cw_vcm    vcm    vss  40f
+cw_out    out    vss  20f
+cw_nref   nref   vss  40f
+cw_nbs    nbs    vss  40f
+cw_tail1  tail1  vss  10f
+cw_tail2  tail2  vss  10f
+cw_tail3  tail3  vss  10f
+cw_tail4  tail4  vss  10f
+
+.ends duntra
