@@ -7,7 +7,7 @@
 * ----------------------------------------------------------------------------
 * Reference diode
 * ----------------------------------------------------------------------------
-* 43 trim_dac units in parallel, so every unit on nref carries iref/43.
+* 40 trim_dac units in parallel, so every unit on nref carries iref/40.
 * The metal strap joins the pin to the gate line.
 
 Rstrap  iref    nref  sky130_fd_pr__res_generic_m1  w=0.5  l=10
@@ -52,14 +52,11 @@ XREF37  iref    nref  vss  vss    sky130_fd_pr__nfet_01v8  w=4    l=4  nf=1  ad=
 XREF38  iref    nref  vss  vss    sky130_fd_pr__nfet_01v8  w=4    l=4  nf=1  ad=1.16   as=1.16   pd=8.58   ps=8.58
 XREF39  iref    nref  vss  vss    sky130_fd_pr__nfet_01v8  w=4    l=4  nf=1  ad=1.16   as=1.16   pd=8.58   ps=8.58
 XREF40  iref    nref  vss  vss    sky130_fd_pr__nfet_01v8  w=4    l=4  nf=1  ad=1.16   as=1.16   pd=8.58   ps=8.58
-XREF41  iref    nref  vss  vss    sky130_fd_pr__nfet_01v8  w=4    l=4  nf=1  ad=1.16   as=1.16   pd=8.58   ps=8.58
-XREF42  iref    nref  vss  vss    sky130_fd_pr__nfet_01v8  w=4    l=4  nf=1  ad=1.16   as=1.16   pd=8.58   ps=8.58
-XREF43  iref    nref  vss  vss    sky130_fd_pr__nfet_01v8  w=4    l=4  nf=1  ad=1.16   as=1.16   pd=8.58   ps=8.58
 
 * ----------------------------------------------------------------------------
 * Divider feed
 * ----------------------------------------------------------------------------
-* Four units copy 4/43 of iref (0.93 uA). The pfets are wide and short to keep
+* Four units copy 4/40 of iref (1.0 uA). The pfets are wide and short to keep
 * their Vsg near 1 V at sf_cold, which leaves the copy 0.3 V of drain.
 
 XCOPY1  mirror  nref  vss  vss    sky130_fd_pr__nfet_01v8  w=4    l=4  nf=1  ad=1.16   as=1.16   pd=8.58   ps=8.58
@@ -75,7 +72,7 @@ XPM     split   mirror  vdd  vdd  sky130_fd_pr__pfet_01v8  w=16  l=1  nf=1  ad=4
 * ----------------------------------------------------------------------------
 * Identical pfet units share one gate line (vss) and one n-well (split). Two
 * units in series act as one unit of twice the length, set against 15 units
-* in parallel, so nbs receives 1/31 of the feed (30 nA).
+* in parallel, so nbs receives 1/31 of the feed (32 nA).
 * The units are long and narrow (W/L = 1/8). In deep weak inversion the kit's
 * models give the series pair up to 13% more than its share, because every
 * unit keeps its own short-channel threshold shift.

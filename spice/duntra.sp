@@ -22,13 +22,19 @@ xgm2   vdd vss vcm  lp   int  tail2 nbs                        ota
 xgm3   vdd vss int  vcm  lp   tail3 nbs                        ota
 xgm4   vdd vss vcm  lp   lp   tail4 nbs                        ota
 
-* C1 = 2 C2 sets Q = 0.707, both from one 500 um^2 unit (1.0 pF)
-xc1a   int  vss  sky130_fd_pr__cap_mim_m3_1  w=25  l=20
-xc1b   int  vss  sky130_fd_pr__cap_mim_m3_1  w=25  l=20
-xc1c   int  vss  sky130_fd_pr__cap_mim_m3_1  w=25  l=20
-xc1d   int  vss  sky130_fd_pr__cap_mim_m3_1  w=25  l=20
-xc2a   lp   vss  sky130_fd_pr__cap_mim_m3_1  w=25  l=20
-xc2b   lp   vss  sky130_fd_pr__cap_mim_m3_1  w=25  l=20
+* C1/C2 = 8/3 from one 300 um^2 unit (0.6 pF). The ratio is above the
+* ideal 2 because the transconductors' excess phase raises Q.
+xc1a   int  vss  sky130_fd_pr__cap_mim_m3_1  w=20  l=15
+xc1b   int  vss  sky130_fd_pr__cap_mim_m3_1  w=20  l=15
+xc1c   int  vss  sky130_fd_pr__cap_mim_m3_1  w=20  l=15
+xc1d   int  vss  sky130_fd_pr__cap_mim_m3_1  w=20  l=15
+xc1e   int  vss  sky130_fd_pr__cap_mim_m3_1  w=20  l=15
+xc1f   int  vss  sky130_fd_pr__cap_mim_m3_1  w=20  l=15
+xc1g   int  vss  sky130_fd_pr__cap_mim_m3_1  w=20  l=15
+xc1h   int  vss  sky130_fd_pr__cap_mim_m3_1  w=20  l=15
+xc2a   lp   vss  sky130_fd_pr__cap_mim_m3_1  w=20  l=15
+xc2b   lp   vss  sky130_fd_pr__cap_mim_m3_1  w=20  l=15
+xc2c   lp   vss  sky130_fd_pr__cap_mim_m3_1  w=20  l=15
 
 * ----------------------------------------------------------------------------
 * Output

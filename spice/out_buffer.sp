@@ -19,8 +19,8 @@ XFOLLOW  vdd  in    out  out  sky130_fd_pr__nfet_01v8_lvt  w=60  l=0.25  nf=12  
 * ----------------------------------------------------------------------------
 * Sink
 * ----------------------------------------------------------------------------
-* 60 trim_dac units copy 60/43 of iref (14 uA). With the 43 units of a 10 uA
-* sink the pole into 2 pF falls to 15 MHz at fs_hot.
+* 56 trim_dac units copy 56/40 of iref (14 uA). A 10 uA sink puts the pole
+* into 2 pF at 15 MHz at fs_hot.
 
 XSINK1   out  nref  vss  vss  sky130_fd_pr__nfet_01v8      w=4   l=4     nf=1   ad=1.16  as=1.16   pd=8.58   ps=8.58
 XSINK2   out  nref  vss  vss  sky130_fd_pr__nfet_01v8      w=4   l=4     nf=1   ad=1.16  as=1.16   pd=8.58   ps=8.58
@@ -78,9 +78,5 @@ XSINK53  out  nref  vss  vss  sky130_fd_pr__nfet_01v8      w=4   l=4     nf=1   
 XSINK54  out  nref  vss  vss  sky130_fd_pr__nfet_01v8      w=4   l=4     nf=1   ad=1.16  as=1.16   pd=8.58   ps=8.58
 XSINK55  out  nref  vss  vss  sky130_fd_pr__nfet_01v8      w=4   l=4     nf=1   ad=1.16  as=1.16   pd=8.58   ps=8.58
 XSINK56  out  nref  vss  vss  sky130_fd_pr__nfet_01v8      w=4   l=4     nf=1   ad=1.16  as=1.16   pd=8.58   ps=8.58
-XSINK57  out  nref  vss  vss  sky130_fd_pr__nfet_01v8      w=4   l=4     nf=1   ad=1.16  as=1.16   pd=8.58   ps=8.58
-XSINK58  out  nref  vss  vss  sky130_fd_pr__nfet_01v8      w=4   l=4     nf=1   ad=1.16  as=1.16   pd=8.58   ps=8.58
-XSINK59  out  nref  vss  vss  sky130_fd_pr__nfet_01v8      w=4   l=4     nf=1   ad=1.16  as=1.16   pd=8.58   ps=8.58
-XSINK60  out  nref  vss  vss  sky130_fd_pr__nfet_01v8      w=4   l=4     nf=1   ad=1.16  as=1.16   pd=8.58   ps=8.58
 
 .ends out_buffer

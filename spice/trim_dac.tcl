@@ -18,10 +18,14 @@ set arrays       4
 # output resistance and matching. The reference diode in bias_gen and the
 # sink in out_buffer use the same unit, so change all three together.
 # Switches are minimum size because the segment gate lines draw no current.
+# The pass nfet is low-Vt. Its source sits at nref with the body on vss, so a
+# standard nfet is barely on at ss_cold and 1.4 V and the segment line then
+# takes about 10 us to reach nref after power-up.
 
-set unit_nfet    "sky130_fd_pr__nfet_01v8  w=4     l=4     nf=1  ad=1.16   as=1.16   pd=8.58  ps=8.58"
-set switch_nfet  "sky130_fd_pr__nfet_01v8  w=0.42  l=0.15  nf=1  ad=0.122  as=0.122  pd=1.42  ps=1.42"
-set switch_pfet  "sky130_fd_pr__pfet_01v8  w=0.84  l=0.15  nf=1  ad=0.244  as=0.244  pd=2.26  ps=2.26"
+set unit_nfet    "sky130_fd_pr__nfet_01v8      w=4     l=4     nf=1  ad=1.16   as=1.16   pd=8.58  ps=8.58"
+set switch_nfet  "sky130_fd_pr__nfet_01v8      w=0.42  l=0.15  nf=1  ad=0.122  as=0.122  pd=1.42  ps=1.42"
+set switch_pfet  "sky130_fd_pr__pfet_01v8      w=0.84  l=0.15  nf=1  ad=0.244  as=0.244  pd=2.26  ps=2.26"
+set pass_nfet    "sky130_fd_pr__nfet_01v8_lvt  w=1     l=0.15  nf=1  ad=0.29   as=0.29   pd=2.58  ps=2.58"
 
 # ----------------------------------------------------------------------------
 # Netlist
@@ -57,7 +61,7 @@ for {set b 0} {$b < $bits} {incr b} {
     lappend lines ""
     lappend lines [device XINVERT${b}P  trim${b}_b trim$b     vdd  vdd $switch_pfet]
     lappend lines [device XINVERT${b}N  trim${b}_b trim$b     vss  vss $switch_nfet]
-    lappend lines [device XPASS${b}N    gate$b     trim$b     nref vss $switch_nfet]
+    lappend lines [device XPASS${b}N    gate$b     trim$b     nref vss $pass_nfet]
     lappend lines [device XPASS${b}P    gate$b     trim${b}_b nref vdd $switch_pfet]
     lappend lines [device XCLAMP${b}    gate$b     trim${b}_b vss  vss $switch_nfet]
 }
