@@ -10,7 +10,8 @@ vsig   sig    0      dc {vcm_level} ac 1
 
 .include filter_fixture.sp
 
-* Prints a table for the design notes, not figures, so no row reads it.
+* Prints a table for the design notes; its one figure, the count of
+* codes swept, is read by no row.
 
 .control
 setplot const
@@ -29,5 +30,6 @@ repeat 32
   destroy $curplot
   let const.sweep_code = sweep_code + 1
 end
+echo "codes_swept = $&const.sweep_code"
 .endc
 .end
