@@ -9,12 +9,15 @@ Duntra design review
 1. Findings
 ===========
 
-The plan was reviewed before design work by reviewers who had no part in it
-and read only the requirements and the plan. Each finding below is a concrete
-case worked through the plan by hand, with its severity, the fix that went into
-the plan, and the row, bench or test of this project that covers it. Nothing in
-the review was simulated; the simulated outcome of each case is in the design
-notes.
+The findings below were made on the plan before design work, by reading it
+against the requirements, the kit's models and the reference article. Each is a
+concrete failing case worked by hand, with its severity, the fix that the
+project took, and the row, bench or test that covers it. Nothing was simulated
+when the findings were made. The simulated outcome of each case is given in
+the design notes.
+
+Findings 1 to 10 come from the first reading of the plan and findings 11 and
+12 from a second reading. They are listed in the following table.
 
 .. list-table::
    :header-rows: 1
@@ -49,16 +52,16 @@ notes.
      - fs_hot runs at 1.6 V. Both walls are named with their conditions, and
        saturation must hold across the whole supply sweep. A window that no
        sizing closes is recorded in the design notes and its rows stay open.
-     - headroom row at sf_cold and fs_hot for codes 0 and 31, the crossings run
-       outside CI
+     - headroom row at sf_cold and fs_hot for codes 0 and 31. The run at the
+       crossings of the ranges is not built yet and is listed as open.
    * - 3
      - With tt trimmed at mid-range, code 31 at ss, 70 C with high capacitance
        reaches only 1.91 to 2.01 MHz against the 2.2 MHz that the code-31 row
        asks for. Code 0 at ff, 0 C has margin.
      - serious
-     - tt trims near code 10 with K = 12 fixed units and Iu of about 0.23 uA.
-       K may move between 8 and 14 after the cutoff is measured against code
-       at tt, 0 C and 70 C.
+     - K = 12 fixed units and Iu = 0.25 uA, chosen from the cutoff measured
+       against code at tt, 0 C and 70 C. tt trims at code 11, and code 31 at
+       ss_cold, 70 C reaches 2.33 MHz.
      - cutoff_code0 and cutoff_code31 rows at 0 and 70 C at every corner, the
        cutoff-against-code table in the design notes
    * - 4
@@ -111,8 +114,8 @@ notes.
        about 13 mV of offset sigma and the output about 19 mV, against the
        5 mV stretch row, which needs about 45 um2 per mirror pfet.
      - moderate
-     - Sizes are set for the mirror pole first, and the offset row is reported
-       with its area trade and may stay unmet.
+     - The mirror pfets are 32 um2 each (32/1), which holds the copy error to
+       about 2.2 % sigma. The offset sigma is 4.78 mV over 30 samples.
      - offset_sigma stretch row, 30 fixed-seed samples
    * - 10
      - Large mirror pfets need bypass capacitors of about 1.6 pF, which charge
@@ -124,3 +127,27 @@ notes.
        larger.
      - startup row at every corner, which settles lp and the level-shifter
        nodes g1 and g4
+   * - 11
+     - The definition of a good supply checked the copy, the share of the tail
+       and the saturation of the pair, tail and sinks, but not the pfets. With
+       Vsd1 fallen to 60 mV at fs, 1.6 V, 70 C and code 0, M1 and M2 are both
+       in triode while the copy still holds, because M4 and M5 give M2 the
+       same Vsd. The row would pass a mirror out of saturation.
+     - serious
+     - A supply counts as good only when M1, M2, M4 and M5 also keep
+       Vsd >= Vdsat + 50 mV at both tail currents. The bench prints each
+       margin at 1.4 and 1.6 V.
+     - headroom row, which now fails at fs_hot on the M1 and M4 margins
+   * - 12
+     - The wall table left out the saturation of the cascode diode M4, which
+       needs Vsg4 - Vgs6 >= Vdsat4. With M6 sized like M3, Vsd4 is about
+       0.2 V below Vsd1, so M4 is in triode at fs_hot wherever M1 is barely
+       saturated. Raising Vsd1 to save M4 pushes the sf_cold stack above
+       1.4 V.
+     - serious
+     - The M4 margin is a wall of its own in the headroom bench. M6 is sized
+       apart from M3 (40/0.15 against 0.42/8), which lowers Vgs6 by about
+       0.3 V and lifts Vsd4 above Vsd1 at every corner.
+     - headroom row, the M4 margin that the headroom bench prints, the device
+       table in the design notes. The wall still fails at fs_hot, code 0,
+       1.6 V by 12 mV and is listed as open.
