@@ -13,8 +13,8 @@ The findings below were made on the plan before design work, by reading it
 against the requirements, the kit's models and the reference article. Each is a
 concrete failing case worked by hand, with its severity, the fix that the
 project took, and the row, bench or test that covers it. Nothing was simulated
-when the findings were made. The simulated outcome of each case is given in
-the design notes.
+when the findings were made. Where a case has since been simulated, the
+outcome is given in the design notes.
 
 Findings 1 to 10 come from the first reading of the plan and findings 11 and
 12 from a second reading. They are listed in the following table.
