@@ -206,4 +206,68 @@ echo "stacked_vdd_min_code31: $&const.vdd_min"
 echo "stacked_vdd_min_v = $&const.vdd_min_worst"
 .endc
 
+* ----------------------------------------------------------------------------
+* Least pfet margins over the supply range
+* ----------------------------------------------------------------------------
+* These hold the pfet walls on their own, whatever the copy and share do.
+* The margins already subtract the 50 mV, so the rows ask for zero.
+
+.control
+setplot const
+let least_margin = 1e3
+let margin_from  = 1.4
+setplot $sweep_code0
+let margin = margin_m1
+.endc
+.include measure/least_margin.ctl
+.control
+let margin = margin_m2
+.endc
+.include measure/least_margin.ctl
+.control
+let margin = margin_m4
+.endc
+.include measure/least_margin.ctl
+.control
+let margin = margin_m5
+.endc
+.include measure/least_margin.ctl
+.control
+setplot $sweep_code31
+let margin = margin_m1
+.endc
+.include measure/least_margin.ctl
+.control
+let margin = margin_m2
+.endc
+.include measure/least_margin.ctl
+.control
+let margin = margin_m4
+.endc
+.include measure/least_margin.ctl
+.control
+let margin = margin_m5
+.endc
+.include measure/least_margin.ctl
+
+.control
+let pfet_margin = const.least_margin*1e3
+echo "pfet_margin_mv = $&pfet_margin"
+setplot const
+let least_margin = 1e3
+setplot $sweep_code0
+let margin = margin_m4
+.endc
+.include measure/least_margin.ctl
+.control
+setplot $sweep_code31
+let margin = margin_m4
+.endc
+.include measure/least_margin.ctl
+
+.control
+let m4_margin = const.least_margin*1e3
+echo "m4_margin_mv = $&m4_margin"
+.endc
+
 .end

@@ -518,6 +518,44 @@ value of 1.61 V means that no supply up to 1.6 V is good.
      - 1.22
      - code 0, 1.6 V: M1 margin -30 mV, M4 margin -12 mV, share 1.035
 
+The bench also prints the least margin of M1, M2, M4 and M5, and of M4
+alone, over 1.4 to 1.6 V at both codes, which the project's rows
+pfet_saturation and cascode_diode_saturation judge. The values (run S1) are
+given below, in millivolts.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 20 20 40
+
+   * - Corner
+     - pfet_margin_mv
+     - m4_margin_mv
+     - Least device
+   * - tt
+     - 81.1
+     - 184.9
+     - M5, code 31
+   * - ss_cold
+     - 61.5
+     - 236.2
+     - M5, code 31, 1.4 V
+   * - ff_hot
+     - 72.7
+     - 101.5
+     - M1, code 0, 1.6 V
+   * - sf_cold
+     - -12.5
+     - 356.5
+     - M5, code 31, 1.4 V
+   * - fs_hot
+     - -30.1
+     - -11.8
+     - M1, code 0, 1.6 V
+
+At sf_cold the output-side cascode M5 loses saturation too, because its drain
+is held at vcm while its source sits 0.48 V under the 1.4 V supply at
+code 31.
+
 The share is the diode-side current over half the tail. It follows the
 difference between the diode-side drain d4 and the held output, through the
 pair's output conductance, at about 6 % per volt. d4 sits high at fs and ff

@@ -137,7 +137,9 @@ Findings 1 to 10 come from the first reading of the plan and findings 11 and
      - A supply counts as good only when M1, M2, M4 and M5 also keep
        Vsd >= Vdsat + 50 mV at both tail currents. The bench prints each
        margin at 1.4 and 1.6 V.
-     - headroom row, which now fails at fs_hot on the M1 and M4 margins
+     - headroom row, which now fails at fs_hot on the M1 and M4 margins, and
+       the project's own row pfet_saturation, which judges the least pfet
+       margin on its own and is open at fs_hot and sf_cold
    * - 12
      - The wall table left out the saturation of the cascode diode M4, which
        needs Vsg4 - Vgs6 >= Vdsat4. With M6 sized like M3, Vsd4 is about
@@ -148,6 +150,6 @@ Findings 1 to 10 come from the first reading of the plan and findings 11 and
      - The M4 margin is a wall of its own in the headroom bench. M6 is sized
        apart from M3 (40/0.15 against 0.42/8), which lowers Vgs6 by about
        0.3 V and lifts Vsd4 above Vsd1 at every corner.
-     - headroom row, the M4 margin that the headroom bench prints, the device
-       table in the design notes. The wall still fails at fs_hot, code 0,
-       1.6 V by 12 mV and is listed as open.
+     - headroom row, the project's own row cascode_diode_saturation, the
+       device table in the design notes. The wall still fails at fs_hot,
+       code 0, 1.6 V by 12 mV and is listed as open.

@@ -24,7 +24,7 @@ The blocks and the signal path are shown below.
 
 ## 2. Results
 
-Every figure below comes from run S1 of the Duntra design notes (`signoff run signoff/duntra.toml`, 2026-12-25), on the schematic with the kit's models. No layout has been drawn or extracted, and the Verilog-A model is not built yet. A row is open when it misses at some corner, and every open row stands in the pending list with its best figure.
+Every figure below comes from run S1 of the Duntra design notes (`signoff run signoff/duntra.toml`, 2026-12-25), on the schematic with the kit's models. No layout has been drawn or extracted, and the Verilog-A model is not built yet. A row is open when it misses at some corner, and every open row stands in the pending list with its best figure. The two rows marked as the project's own are not in the specification. They hold the pfet saturation margins of the headroom bench on their own.
 
 | Row | Limit | tt | Worst corner and value | Source | Status |
 |---|---|---|---|---|---|
@@ -41,6 +41,8 @@ Every figure below comes from run S1 of the Duntra design notes (`signoff run si
 | passband_gain_mismatch | −1 to 1 dB, 10 samples | −0.643 dB (worst sample) | tt samples only | schematic | met |
 | thd_mismatch | at most −40 dB, 10 samples | −43.6 dB (worst sample) | tt samples only | schematic | met |
 | headroom | at most 1.4 V | 1.33 V | 1.61 V (no good supply) at ff_hot and fs_hot | schematic | open |
+| pfet_saturation (project's own) | at least 0 mV | 81.1 mV | −30.1 mV at fs_hot | schematic | open |
+| cascode_diode_saturation (project's own) | at least 0 mV | 184.9 mV | −11.8 mV at fs_hot | schematic | open |
 | mirror_stability | at most 1 dB | 0.008 dB | 4.50 dB at sf_cold | schematic | open |
 | startup | at most 100 µs | 36.3 µs | 41.5 µs at ss_cold | schematic | met |
 | model_agreement | −3 to 3 % | not built | not built | none | open |
