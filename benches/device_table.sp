@@ -18,14 +18,14 @@ vsig   sig    0      dc {vcm_level}
 * Devices and their kit models, in the same order. The @ path is built as
 * a string because ngspice does not expand a variable inside a vector name.
 set devs   = ( xm1 xm2 xm4 xm5 xm3 xm6 xm7 xm8 xm9 xm10 )
-let lines = 0
 set models = ( pfet_01v8 pfet_01v8 pfet_01v8 pfet_01v8 nfet_01v8 nfet_01v8 nfet_01v8 nfet_01v8 nfet_01v8_lvt nfet_01v8_lvt )
+let lines = 0
 foreach run_code 0 11 31
   alterparam code = $run_code
   reset
   op
   let k = 1
-  while k le 10
+  while k le $#devs
     set dev = $devs[$&k]
     set model = $models[$&k]
     set base = "@m.xdut.xgm3.{$dev}.msky130_fd_pr__{$model}"

@@ -65,10 +65,9 @@ XMT4 tails trefs 0  0    sky130_fd_pr__nfet_01v8    w=10   l=1    nf=1 ad=2.9   
 xrival vdd 0 inps inns outs tails stacked_ota
 
 * ----------------------------------------------------------------------------
-* Sweeps and saturation margins
+* Saved operating points
 * ----------------------------------------------------------------------------
 
-* Operating points kept by the sweeps
 .save v(vdd) v(xdut.g4)
 .save @m.xdut.xm1.msky130_fd_pr__pfet_01v8[vds]  @m.xdut.xm1.msky130_fd_pr__pfet_01v8[vdsat]  @m.xdut.xm1.msky130_fd_pr__pfet_01v8[vgs]
 .save @m.xdut.xm2.msky130_fd_pr__pfet_01v8[vds]  @m.xdut.xm2.msky130_fd_pr__pfet_01v8[vdsat]
@@ -129,6 +128,12 @@ foreach code 0 31
   let vgs6        = @m.xdut.xm6.msky130_fd_pr__nfet_01v8[vgs]
   let vsd1        = abs(@m.xdut.xm1.msky130_fd_pr__pfet_01v8[vds])
   let vsd4        = abs(@m.xdut.xm4.msky130_fd_pr__pfet_01v8[vds])
+
+  * least of the four pfet margins at each point, min(a, b) = (a + b - |a - b|)/2
+  let margin_pfet = 0.5*(margin_m1 + margin_m2 - abs(margin_m1 - margin_m2))
+  let margin_pfet = 0.5*(margin_pfet + margin_m4 - abs(margin_pfet - margin_m4))
+  let margin_pfet = 0.5*(margin_pfet + margin_m5 - abs(margin_pfet - margin_m5))
+
   let good_ota = abs(copy - 1) le 0.02 and abs(share - 1) le 0.02
   let good_ota = good_ota and margin_m1 ge 0 and margin_m2 ge 0 and margin_m4 ge 0 and margin_m5 ge 0
   let good_ota = good_ota and margin_m7 ge 0 and margin_m8 ge 0 and margin_m9 ge 0 and margin_m10 ge 0 and margin_tail ge 0
@@ -217,36 +222,12 @@ setplot const
 let least_margin = 1e3
 let margin_from  = 1.4
 setplot $sweep_code0
-let margin = margin_m1
-.endc
-.include measure/least_margin.ctl
-.control
-let margin = margin_m2
-.endc
-.include measure/least_margin.ctl
-.control
-let margin = margin_m4
-.endc
-.include measure/least_margin.ctl
-.control
-let margin = margin_m5
+let margin = margin_pfet
 .endc
 .include measure/least_margin.ctl
 .control
 setplot $sweep_code31
-let margin = margin_m1
-.endc
-.include measure/least_margin.ctl
-.control
-let margin = margin_m2
-.endc
-.include measure/least_margin.ctl
-.control
-let margin = margin_m4
-.endc
-.include measure/least_margin.ctl
-.control
-let margin = margin_m5
+let margin = margin_pfet
 .endc
 .include measure/least_margin.ctl
 

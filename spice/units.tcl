@@ -6,8 +6,8 @@
 # e.g.   tclsh spice/units.tcl XREF 1 40 "iref nref vss vss" nfet_01v8 4 4
 #
 # Arrays are written as separate instances, not with m=, because copies made
-# with m share one mismatch draw. Paste the output between the array's
-# marker comments.
+# with m share one mismatch draw. Paste the output under the comment that
+# holds its command line.
 
 if {[llength $argv] != 7} {
     puts stderr "usage: tclsh spice/units.tcl PREFIX FIRST LAST NODES DEVICE W L"
