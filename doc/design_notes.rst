@@ -12,8 +12,10 @@ Duntra design notes
 Every figure in these notes comes from a schematic simulation with the kit's
 models. Nothing has been drawn or extracted yet, and the Verilog-A model does
 not exist yet. The runs are named in the following table and cited by their
-names below. All were made on 2026-12-25 with the circuit as committed, except
-those of section 5.4, which were made on each attempt's sizing.
+names below. All were made on 2026-12-25 with the circuit as committed.
+Figures from earlier sizings (sections 4, 5.4, 6 and 7) come from schematic
+runs of the headroom, ac, stability and offset benches in earlier sessions,
+whose logs were not kept, and are marked as such where they appear.
 
 .. list-table::
    :header-rows: 1
@@ -304,7 +306,7 @@ sf_cold cutoff peaks at 1.45 MHz at code 5 with vcm = 0.85 V, and at
 Run S6 shows the price. At vcm = 0.65 V code 31 at ss_cold, 0 C reaches only
 2.17 MHz and at fs_hot 2.29 MHz. The level 0.85 V was kept, which is the centre
 of the ss_cold window of 0.775 to 0.92 V that the headroom bench measured on
-an earlier sizing of section 5.4. That window was not measured again on the
+an earlier sizing of section 5.4 (earlier session, schematic, log not kept). That window was not measured again on the
 adopted sizing, and THD was not measured against vcm.
 
 5. Headroom of the level-shifted load
@@ -622,7 +624,8 @@ the nfet followers are part of the plan.
 6. Pole quality factor
 ======================
 
-With C1/C2 = 2 the first AC run at tt gave Q = 0.82. The transconductors'
+With C1/C2 = 2 the first AC run at tt gave Q = 0.82 (ac and stability
+benches in an earlier session, schematic, logs not kept). The transconductors'
 excess phase at 2 MHz is -6.4 degrees at code 0 and -2.2 degrees at code 31,
 and their transconductance falls by 3 dB at 13 and 40 MHz, which the mirror
 sets. C1/C2 was raised to 8/3, which gives Q = 0.703 at tt (run S1).
@@ -630,7 +633,9 @@ sets. C1/C2 was raised to 8/3, which gives Q = 0.703 at tt (run S1).
 7. Design failures
 ==================
 
-Each failure met so far is listed with its cause and fix.
+Each failure met so far is listed with its cause and fix. The before and
+after figures of the first three rows come from earlier sessions' schematic
+runs, whose logs were not kept.
 
 .. list-table::
    :header-rows: 1
@@ -668,6 +673,16 @@ Each failure met so far is listed with its cause and fix.
    * - Measurement script could not be included with ``source``
      - ``source`` of a control script loads a new circuit.
      - The measurements are included as ``.control`` blocks.
+   * - Device-table bench stopped with "no such device or model name"
+     - ngspice does not expand a variable inside an @ vector name, so a loop
+       over devices built the path ``@m.xdut.xgm3.``.
+     - The path is built as a string with ``set`` and then read through the
+       variable.
+   * - Trim search at sf_cold with vcm = 1.0 V settles on code 29, whose
+       cutoff is 0.14 MHz (run S5)
+     - The cutoff collapses at both ends of the code range, so it rises from
+       code 0 to code 31 and the search's rise check passes.
+     - none yet. The rows fail that cutoff, so nothing is passed by it.
    * - Sink under g4 and the pair out of saturation at sf_cold, code 31
      - the headroom wall of section 5
      - none found, the row is open

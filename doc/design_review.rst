@@ -61,7 +61,8 @@ Findings 1 to 10 come from the first reading of the plan and findings 11 and
      - serious
      - K = 12 fixed units and Iu = 0.25 uA, chosen from the cutoff measured
        against code at tt, 0 C and 70 C. tt trims at code 11, and code 31 at
-       ss_cold, 70 C reaches 2.33 MHz.
+       ss_cold, 70 C reaches 2.33 MHz (run S1 of the design notes,
+       schematic).
      - cutoff_code0 and cutoff_code31 rows at 0 and 70 C at every corner, the
        cutoff-against-code table in the design notes
    * - 4
@@ -115,7 +116,8 @@ Findings 1 to 10 come from the first reading of the plan and findings 11 and
        5 mV stretch row, which needs about 45 um2 per mirror pfet.
      - moderate
      - The mirror pfets are 32 um2 each (32/1), which holds the copy error to
-       about 2.2 % sigma. The offset sigma is 4.78 mV over 30 samples.
+       about 2.2 % sigma (earlier session, schematic). The offset sigma is 4.78 mV over 30 samples (run S1 of
+       the design notes, schematic).
      - offset_sigma stretch row, 30 fixed-seed samples
    * - 10
      - Large mirror pfets need bypass capacitors of about 1.6 pF, which charge
@@ -149,7 +151,8 @@ Findings 1 to 10 come from the first reading of the plan and findings 11 and
      - serious
      - The M4 margin is a wall of its own in the headroom bench. M6 is sized
        apart from M3 (40/0.15 against 0.42/8), which lowers Vgs6 by about
-       0.3 V and lifts Vsd4 above Vsd1 at every corner.
+       0.3 V and lifts Vsd4 above Vsd1 at every corner (run S4 of the design
+       notes, schematic).
      - headroom row, the project's own row cascode_diode_saturation, the
        device table in the design notes. The wall still fails at fs_hot,
-       code 0, 1.6 V by 12 mV and is listed as open.
+       code 0, 1.6 V by 12 mV (run S1, schematic) and is listed as open.
