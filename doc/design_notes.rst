@@ -288,8 +288,8 @@ Code 0 stays 14 % under the 1.8 MHz limit at ff_hot, 0 C. Code 31 reaches
 2.331 MHz at ss_cold, 70 C, 6 % over the 2.2 MHz limit. Iu was raised from
 0.233 uA (43 reference units) to 0.25 uA (40 units) because that point had
 only 2 % of margin in an earlier session's schematic run. K = 12 keeps the
-code-0 margin and puts tt at code 11. The collapse at sf_cold, 0 C is the headroom wall of section 5, not a range
-shortfall.
+code-0 margin and puts tt at code 11. The collapse at sf_cold, 0 C is the
+headroom wall of section 5, not a range shortfall.
 
 4. Common-mode level
 ====================
