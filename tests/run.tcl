@@ -69,7 +69,7 @@ proc finite {value} {
 # ----------------------------------------------------------------------------
 
 # A case states what it expects in its header lines:
-#   * expect error               an Error line and no figure
+#   * expect error               an Error line and no figure it does not name
 #   * expect NAME VALUE TOL      figure NAME within TOL of VALUE
 #   * expect NAME below LIMIT    figure NAME under LIMIT
 #   * expect NAME: VALUE TOL     diagnostic "NAME: number" within TOL of VALUE
@@ -124,12 +124,21 @@ proc judge {log expectations} {
     set diagnostics [diagnostic_lines $log]
     set wants_error [expr {[lsearch -index 0 $expectations error] >= 0}]
 
+    # Beside an error, only figures that the case names may be printed
+    set expected {}
+    foreach expectation $expectations {
+        if {[lindex $expectation 0] in {figure below}} {
+            lappend expected [lindex $expectation 1]
+        }
+    }
     if {$wants_error} {
         if {[llength $errors] == 0} {
             return "no Error line"
         }
-        if {[llength $figures] > 0} {
-            return "printed [lindex $figures 0] = [lindex $figures 1] beside its error"
+        foreach {name found} $figures {
+            if {$name ni $expected} {
+                return "printed $name = $found beside its error"
+            }
         }
     } elseif {[llength $errors] > 0} {
         return "ngspice printed '[lindex $errors 0]'"

@@ -10,7 +10,8 @@
 * trim_table holds the cutoff in Hz of every code measured so far, -1 if not.
 * Steps 0 and 1 measure codes 0 and 31, steps 2 to 6 try the bits from the
 * MSB down, and step 7 compares the result with the code above it, which a
-* bit trial has always measured already.
+* bit trial has always measured already. Steps 8 and 9 measure the chosen
+* code's neighbours for the bracket test.
 set trim_start = $curplot
 setplot const
 let trim_table  = vector(32)*0 - 1
@@ -27,7 +28,8 @@ setplot $trim_start
 
 set trim_fail = 0
 set trim_done = 0
-repeat 8
+set trim_clamped = 0
+repeat 10
 
   if trim_step eq 1
     let trim_try = 31
@@ -37,6 +39,12 @@ repeat 8
   end
   if trim_step eq 7
     let trim_try = trim_low + 1
+  end
+  if trim_step eq 8
+    let trim_try = trim_chosen - 1 + (trim_chosen eq 0)
+  end
+  if trim_step eq 9
+    let trim_try = trim_chosen + 1 - (trim_chosen eq 31)
   end
 
   * ----------------------------------------------------------------------------
@@ -122,11 +130,13 @@ repeat 8
       echo "trim: 2 MHz lies below the cutoff at code 0, so code 0 is taken"
       let trim_chosen = 0
       set trim_done = 1
+      set trim_clamped = 1
     end
     if trim_table[31] lt trim_target
       echo "trim: 2 MHz lies above the cutoff at code 31, so code 31 is taken"
       let trim_chosen = 31
       set trim_done = 1
+      set trim_clamped = 1
     end
   end
 
@@ -142,6 +152,7 @@ repeat 8
     if trim_low eq 31
       let trim_chosen = 31
       set trim_done = 1
+      set trim_clamped = 1
     end
   end
 
@@ -151,13 +162,56 @@ repeat 8
     if abs(trim_table[trim_low + 1] - trim_target) lt abs(trim_table[trim_low] - trim_target)
       let trim_chosen = trim_low + 1
     end
-    set trim_done = 1
   end
 
+  if trim_step eq 9
+    set trim_done = 1
+  end
   if $trim_done = 1
     break
   end
   let trim_step = trim_step + 1
+end
+
+* ----------------------------------------------------------------------------
+* Bracket of 2 MHz
+* ----------------------------------------------------------------------------
+
+* A collapsed stretch of codes can still straddle 2 MHz in one jump, so the
+* step across 2 MHz must also stay within four times the mean step from
+* code 0 to code 31.
+if $trim_fail = 0
+  if $trim_done = 1
+    if $trim_clamped = 0
+      repeat 1
+        let trim_below = trim_chosen - 1 + (trim_chosen eq 0)
+        let trim_above = trim_chosen + 1 - (trim_chosen eq 31)
+        if trim_table[trim_below] gt trim_table[trim_chosen] or trim_table[trim_chosen] gt trim_table[trim_above]
+          echo "Error: trim: the cutoff does not rise through code $&trim_chosen and its neighbours"
+          set trim_fail = 1
+          break
+        end
+        let trim_other = trim_above
+        if trim_table[trim_chosen] gt trim_target
+          let trim_other = trim_below
+        end
+        let trim_gap = (trim_table[trim_chosen] - trim_target)*(trim_table[trim_other] - trim_target)
+        if trim_other eq trim_chosen or trim_gap gt 0
+          echo "Error: trim: code $&trim_chosen and its neighbours do not bracket 2 MHz"
+          set trim_fail = 1
+          break
+        end
+        let trim_jump = abs(trim_table[trim_other] - trim_table[trim_chosen])
+        let trim_mean = (trim_table[31] - trim_table[0])/31
+        if trim_jump gt 4*trim_mean
+          let trim_jump_mhz = trim_jump/1e6
+          echo "Error: trim: the cutoff jumps $&trim_jump_mhz MHz across 2 MHz next to code $&trim_chosen, so the response has collapsed"
+          set trim_fail = 1
+          break
+        end
+      end
+    end
+  end
 end
 
 * ----------------------------------------------------------------------------

@@ -5,7 +5,7 @@ Pole Q read at the core node behind a buffer pole
 * The core lp is a Butterworth biquad at 2 MHz (Q = 1/sqrt(2)), and out is
 * lp/2 through a first-order pole at 10 MHz, which adds 11.3 degrees of lag
 * at 2 MHz. q must come from lp alone:
-*   q       = Q sqrt(1 + 0.05^4)                                  = 0.70711
+*   q       = Q, from the fit of the magnitude                    = 0.70711
 *   gain_db = 20 log10(0.5) - 10 log10(1 + 0.05^4)
 *             - 10 log10(1 + 0.01^2)                              = -6.02106
 * Read at out instead, the 90 degree point falls to 1.77 MHz and q reads 0.777.

@@ -9,7 +9,7 @@ Response of a Butterworth biquad behind a half-gain stage
 *   fc_mhz      = 2 (2 (1 + 0.05^4) - 1)^(1/4)                 =  2.00001
 *   peaking_db  = 0, the response falls from DC on
 *   atten_8m_db = 10 log10((1 + 4^4)/(1 + 0.05^4))             = 24.09930
-*   q           = Q sqrt(1 + 0.05^4)                           =  0.70711
+*   q           = Q, from the fit of the magnitude              =  0.70711
 * expect gain_db      -6.0206   0.002
 * expect fc_mhz        2.0000   0.002
 * expect peaking_db    0.0000   0.002

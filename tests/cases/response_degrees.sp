@@ -11,12 +11,12 @@ Pole Q of a peaked biquad with angles set to degrees
 *                 y^2 - (2 - 1/Q^2) y + 1 - D(0.05) 10^0.30103 = 0   =  2.22830
 *   peaking_db  = 10 log10(D(0.05)/Dmin), Dmin = 1/Q^2 - 1/(4 Q^4)  =  0.20823
 *   atten_8m_db = 10 log10(D(4)/D(0.05))                          = 23.98413
-*   q           = Q sqrt(D(0.05)), since |H(1)| = Q                 =  0.79957
+*   q           = Q, from the fit of the magnitude                =  0.80000
 * expect gain_db      -3.0933   0.002
 * expect fc_mhz        2.2283   0.002
 * expect peaking_db    0.2082   0.002
 * expect atten_8m_db  23.9841   0.01
-* expect q             0.7996   0.001
+* expect q             0.8000   0.001
 
 .param twopi = 6.283185307179586
 .param f0 = 2meg  q0 = 0.8  c0 = 100p

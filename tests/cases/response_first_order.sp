@@ -3,9 +3,9 @@ Response of a first-order core that never lags 90 degrees
 * response_first_order.sp  RC core at 2 MHz, no quadrature point for q
 * ----------------------------------------------------------------------------
 * An RC low-pass lags at most 90 degrees, reached only at infinite
-* frequency, so the Q measure finds no event and must fail.
+* frequency, and its magnitude has no f^4 term, so the Q fit must fail.
 * expect error
-* expect text never lags 90 degrees
+* expect text no second-order roll-off
 
 .param twopi = 6.283185307179586
 .param c0 = 100p  r0 = {1/(twopi*2meg*c0)}
