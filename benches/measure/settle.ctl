@@ -1,5 +1,5 @@
 * ----------------------------------------------------------------------------
-* settle.ctl  Settling time of a transient into a tolerance band
+* settle.ctl  Settling time of a transient onto a target level
 * ----------------------------------------------------------------------------
 .control
 
@@ -7,12 +7,25 @@
 * Inputs
 * ----------------------------------------------------------------------------
 
+* The signal and its target are removed after every call, so a call whose
+* let found no vector cannot measure the previous node again.
 set settle_fail = 1
+set settle_plot = $curplot
 repeat 1
 
   set settle_have = "$?&settle_tol"
   if $settle_have = 0
     echo "Error: settle: no vector settle_tol"
+    break
+  end
+  set settle_have = "$?&settle_target"
+  if $settle_have = 0
+    echo "Error: settle: no vector settle_target"
+    break
+  end
+  set settle_have = "$?&settle_worst"
+  if $settle_have = 0
+    echo "Error: settle: no vector settle_worst"
     break
   end
   set settle_have = "$?&time"
@@ -38,6 +51,14 @@ repeat 1
     echo "Error: settle: settle_tol is not positive"
     break
   end
+  if length(settle_target) ne 1
+    echo "Error: settle: settle_target is not a single value"
+    break
+  end
+  if (abs(settle_target) le 1e300) eq 0
+    echo "Error: settle: settle_target is not a number"
+    break
+  end
 
   let settle_count = length(time)
   if length(settle_sig) ne settle_count
@@ -50,6 +71,12 @@ repeat 1
   end
   if vecmin(abs(settle_sig) le 1e300) eq 0
     echo "Error: settle: settle_sig holds NaN or infinite points"
+    break
+  end
+
+  * A node that never moves has not started up, whatever its level
+  if vecmax(abs(settle_sig - settle_sig[0])) le settle_tol
+    echo "Error: settle: settle_sig never leaves its first value"
     break
   end
 
@@ -82,19 +109,19 @@ repeat 1
   let settle_final  = mean(settle_weight*(settle_value + settle_to)/2)/mean(settle_weight)
 
   * ----------------------------------------------------------------------------
-  * Last exit from the band
+  * Last exit from the band around the target
   * ----------------------------------------------------------------------------
 
-  let settle_error  = settle_sig - settle_final
+  let settle_error  = settle_sig - settle_target
   let settle_index  = vector(settle_count)
   let settle_exit   = vecmax((abs(settle_error) gt settle_tol)*(settle_index + 1)) - 1
   if settle_exit eq settle_last
-    echo "Error: settle: settle_sig ends outside the band, so it has not settled"
+    echo "Error: settle: settle_sig ends outside the band around settle_target"
     break
   end
 
   if settle_exit lt 0
-    echo "settle: settle_sig never leaves the band"
+    echo "settle: settle_sig is inside the band from its first point"
     let settle_time = settle_begin
   else
     let settle_edge = settle_tol*((settle_error[settle_exit] gt 0) - (settle_error[settle_exit] lt 0))
@@ -112,6 +139,33 @@ end
 * ----------------------------------------------------------------------------
 * Figures
 * ----------------------------------------------------------------------------
+
+* A failed call removes the running worst, so a later print of it fails too.
+setplot const
+if $settle_fail = 0
+  let settle_call = {$settle_plot}.settle_time*1e6
+  if settle_call gt settle_worst
+    let settle_worst = settle_call
+  end
+else
+  set settle_have = "$?&settle_worst"
+  if $settle_have = 1
+    unlet settle_worst
+  end
+end
+set settle_have = "$?&settle_target"
+if $settle_have = 1
+  unlet settle_target
+end
+setplot $settle_plot
+set settle_have = "$?&settle_target"
+if $settle_have = 1
+  unlet settle_target
+end
+set settle_have = "$?&settle_sig"
+if $settle_have = 1
+  unlet settle_sig
+end
 
 if $settle_fail = 0
   echo "settle_final: $&settle_final"

@@ -15,6 +15,8 @@ c1    out  0    0.5n
 .control
 setplot const
 let settle_tol = 1m
+let settle_target = 1
+let settle_worst = 0
 tran 10n 20u
 let settle_sig = v(out)
 .endc

@@ -11,6 +11,8 @@ c1    out  0    1n
 
 .control
 tran 10n 20u
+let settle_target = 1
+let settle_worst = 0
 let settle_sig = v(out)
 .endc
 .include ../../benches/measure/settle.ctl

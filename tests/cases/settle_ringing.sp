@@ -19,6 +19,8 @@ c1    out  0    {c0}
 .control
 setplot const
 let settle_tol = 1m
+let settle_target = 1
+let settle_worst = 0
 tran 10n 10u
 let settle_sig = v(out)
 .endc

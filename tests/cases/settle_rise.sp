@@ -16,6 +16,8 @@ c1    out  0    1n
 .control
 setplot const
 let settle_tol = 1m
+let settle_target = 1
+let settle_worst = 0
 tran 10n 20u
 let settle_sig = v(out)
 .endc
