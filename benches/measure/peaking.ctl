@@ -1,5 +1,5 @@
 * ----------------------------------------------------------------------------
-* peaking.ctl  Peaking of a response above its first point
+* peaking.ctl  Peaking of a response from 10 kHz to 20 MHz
 * ----------------------------------------------------------------------------
 .control
 
@@ -13,6 +13,11 @@ set peaking_fail = 1
 set peaking_plot = $curplot
 repeat 1
 
+  set peaking_have = "$?&frequency"
+  if $peaking_have = 0
+    echo "Error: peaking: the current plot is not an AC sweep"
+    break
+  end
   set peaking_have = "$?&peak_resp"
   if $peaking_have = 0
     echo "Error: peaking: no vector peak_resp"
@@ -28,9 +33,27 @@ repeat 1
     break
   end
 
-  let peaking_mag   = abs(peak_resp)
-  let peaking_first = peaking_mag[0]
-  let peaking_top   = vecmax(peaking_mag)
+  let peaking_freq = real(frequency)
+  if length(peak_resp) ne length(peaking_freq)
+    echo "Error: peaking: peak_resp does not match the sweep length"
+    break
+  end
+  if peaking_freq[0] gt 10.001e3
+    echo "Error: peaking: sweep starts above 10 kHz"
+    break
+  end
+  if vecmax(peaking_freq) lt 19.999e6
+    echo "Error: peaking: sweep ends below 20 MHz"
+    break
+  end
+
+  * A transconductor's |gm| rises again above 20 MHz through the pair's
+  * capacitance, which is feedthrough and not peaking, so later points are
+  * left out.
+  let peaking_window = peaking_freq le 20.001e6
+  let peaking_mag    = abs(peak_resp)
+  let peaking_first  = peaking_mag[0]
+  let peaking_top    = vecmax(peaking_mag*peaking_window)
   if peaking_top ne peaking_top
     echo "Error: peaking: peak_resp is not a number"
     break
