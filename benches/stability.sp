@@ -1,69 +1,157 @@
-Short-circuit transconductance of the ota
+Short-circuit transconductance and level-shifter loops of the ota
 * ----------------------------------------------------------------------------
-* stability.sp  Peaking of the ota transconductance, codes 0 and 31
+* stability.sp  Transconductance peaking and loop overshoot, codes 0 and 31
 * ----------------------------------------------------------------------------
 
+.include ../spice/bias_gen.sp
+.include ../spice/trim_dac.sp
 .include ../spice/ota.sp
 
-* ----------------------------------------------------------------------------
-* Bench
-* ----------------------------------------------------------------------------
-
-.param itail = 2.8u
-.param inbs  = 30n
+.param code  = 0
 .param vcm   = 0.85
+.param ig1   = 0
+.param ig4   = 0
+.param tstep = 2u
+
+* Trim bits, LSB first
+.param bit0 = {code - 2*floor(code/2)}
+.param bit1 = {floor(code/2)  - 2*floor(code/4)}
+.param bit2 = {floor(code/4)  - 2*floor(code/8)}
+.param bit3 = {floor(code/8)  - 2*floor(code/16)}
+.param bit4 = {floor(code/16) - 2*floor(code/32)}
+
+* ----------------------------------------------------------------------------
+* Bias from the filter's own blocks
+* ----------------------------------------------------------------------------
 
 vsup   vdd    0      {vdd}
+iref   vdd    iref   10u
+rref   vdd    iref   10meg
 
-* Drive and output short
+xbias  vdd 0 iref nref nbs                                    bias_gen
+xdac   vdd 0 nref trim0 trim1 trim2 trim3 trim4
++      tail spare2 spare3 spare4                              trim_dac
+
+vt0    trims0 0      {bit0*vdd}
+vt1    trims1 0      {bit1*vdd}
+vt2    trims2 0      {bit2*vdd}
+vt3    trims3 0      {bit3*vdd}
+vt4    trims4 0      {bit4*vdd}
+rt0    trims0 trim0  1k
+rt1    trims1 trim1  1k
+rt2    trims2 trim2  1k
+rt3    trims3 trim3  1k
+rt4    trims4 trim4  1k
+
+* The other three tails sink from the common-mode source, as near vcm as
+* the pair's source would hold them
+rsp2   cm     spare2 1k
+rsp3   cm     spare3 1k
+rsp4   cm     spare4 1k
+
+* ----------------------------------------------------------------------------
+* Drive, output short and loop steps
+* ----------------------------------------------------------------------------
+
 vcm    cm     0      {vcm}
 vin    drive  cm     dc 0 ac 1m
 rinp   drive  inp    1k
 rinn   cm     inn    1k
 vout   out    0      {vcm}
 
-* Tail sink
-itail  vdd    tref   {itail}
-rtail  tref   0      10meg
-XMT1 tref tref 0    0    sky130_fd_pr__nfet_01v8    w=10   l=1    nf=1 ad=2.9   as=2.9   pd=20.58 ps=20.58
-XMT2 tail tref 0    0    sky130_fd_pr__nfet_01v8    w=10   l=1    nf=1 ad=2.9   as=2.9   pd=20.58 ps=20.58
+xdut   vdd 0 inp inn out tail nbs                             ota
 
-* Follower sink line
-* The source resistance is 1 GOhm, because 10 MOhm would draw twice the
-* 30 nA line current.
-inbs   vdd    nbs    {inbs}
-rnbs   nbs    0      1g
-XMB  nbs  nbs  0    0    sky130_fd_pr__nfet_01v8    w=0.5  l=8    nf=1 ad=0.145 as=0.145 pd=1.58  ps=1.58
+* About 1 % of the 31 nA follower current, with a 10 ns edge
+ig1    0      xdut.g1  pwl(0 0 {tstep} 0 {tstep + 10n} {ig1})
+ig4    0      xdut.g4  pwl(0 0 {tstep} 0 {tstep + 10n} {ig4})
 
-xdut   vdd 0 inp inn out tail nbs ota
-
-.save v(inp) v(inn) i(vout)
+* The steps move g1 and g4 by tens of microvolts, below the default
+* voltage tolerance, so the transient tolerances are tightened.
+.options reltol=1e-5 vntol=1n abstol=1e-15
 
 * ----------------------------------------------------------------------------
-* Response and peaking
+* Code 0
 * ----------------------------------------------------------------------------
 
 .control
 setplot const
 let peak_worst = 0
+let step_worst = 0
+let step_at    = 2u
+let step_floor = 1u
 
-alterparam itail = 2.8u
+alterparam code = 0
+alterparam ig1 = 0
+alterparam ig4 = 0
 reset
-ac dec 50 10k 1g
+save v(inp) v(inn) i(vout)
+ac dec 50 10k 20meg
+echo "stability: code 0"
 .endc
 .include stability_diagnostics.sp
 .include measure/peaking.ctl
 
 .control
-alterparam itail = 9.9u
+alterparam ig1 = 0.3n
 reset
-ac dec 50 10k 1g
+save v(xdut.g1)
+tran 5n 60u 0 20n
+let step_sig = v(xdut.g1)
+echo "stability: code 0, step into g1"
+.endc
+.include measure/overshoot.ctl
+
+.control
+alterparam ig1 = 0
+alterparam ig4 = 0.3n
+reset
+save v(xdut.g4)
+tran 5n 60u 0 20n
+let step_sig = v(xdut.g4)
+echo "stability: code 0, step into g4"
+.endc
+.include measure/overshoot.ctl
+
+* ----------------------------------------------------------------------------
+* Code 31
+* ----------------------------------------------------------------------------
+
+.control
+alterparam code = 31
+alterparam ig1 = 0
+alterparam ig4 = 0
+reset
+save v(inp) v(inn) i(vout)
+ac dec 50 10k 20meg
+echo "stability: code 31"
 .endc
 .include stability_diagnostics.sp
 .include measure/peaking.ctl
+
+.control
+alterparam ig1 = 0.3n
+reset
+save v(xdut.g1)
+tran 5n 60u 0 20n
+let step_sig = v(xdut.g1)
+echo "stability: code 31, step into g1"
+.endc
+.include measure/overshoot.ctl
+
+.control
+alterparam ig1 = 0
+alterparam ig4 = 0.3n
+reset
+save v(xdut.g4)
+tran 5n 60u 0 20n
+let step_sig = v(xdut.g4)
+echo "stability: code 31, step into g4"
+.endc
+.include measure/overshoot.ctl
 
 .control
 echo "gm_peaking_db = $&const.peak_worst"
+echo "loop_overshoot_pct = $&const.step_worst"
 .endc
 
 .end

@@ -36,6 +36,6 @@ echo "gm_phase_2mhz_deg: $&phase"
 if f3 > 0
   echo "gm_f3db_mhz: $&f3_mhz"
 else
-  echo "gm_f3db_mhz: above 1000"
+  echo "gm_f3db_mhz: above 20"
 end
 .endc
