@@ -6,7 +6,7 @@ SIGNOFF  ?= signoff
 CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER   ?= tt
 
-.PHONY: sim bench measure-test test clean
+.PHONY: sim bench measure-test test loop-margins crossings clean
 
 # Trimmed AC response at one corner
 sim:
@@ -28,6 +28,19 @@ test: measure-test
 	echo "Open items (signoff/pending):"; \
 	cat signoff/pending; \
 	exit $$status
+
+# Phase margins of both level-shifter loops at the five corners, outside CI
+loop-margins:
+	@mkdir -p build/loop_margins
+	@for corner in tt ss_cold ff_hot sf_cold fs_hot; do \
+	  $(SIGNOFF) sim benches/design.toml loop_margins --corner $$corner -j 1 \
+	    --out build/loop_margins/$$corner > build/loop_margins/$$corner.log 2>&1; \
+	  head -1 build/loop_margins/$$corner.log; \
+	done
+
+# Shortest benches at the range crossings, outside CI; writes doc/crossings.rst
+crossings:
+	SIGNOFF=$(SIGNOFF) tclsh benches/crossings.tcl
 
 clean:
 	rm -rf build

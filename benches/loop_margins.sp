@@ -47,6 +47,8 @@ rt2    trims2 trim2  1k
 rt3    trims3 trim3  1k
 rt4    trims4 trim4  1k
 
+* The spare tails sink from the common-mode source, so the DAC carries all
+* four currents as it does in the filter
 rsp2   cm     spare2 1k
 rsp3   cm     spare3 1k
 rsp4   cm     spare4 1k

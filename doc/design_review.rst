@@ -9,15 +9,22 @@ Duntra design review
 1. Findings
 ===========
 
-The findings below were made on the plan before design work, by reading it
+Findings 1 to 12 were made on the plan before design work, by reading it
 against the requirements, the kit's models and the reference article. Each is a
-concrete failing case worked by hand, with its severity, the fix that the
-project took, and the row, bench or test that covers it. Nothing was simulated
-when the findings were made. Where a case has since been simulated, the
-outcome is given in the design notes.
+concrete failing case worked by hand, and nothing was simulated when they were
+made. Findings 13 to 29 were made on the first cut at transistor level, by
+reading its netlists and testbenches with short runs of their own and by a
+trial of the load on the schematic. Each finding gives its failing case, its
+severity, the fix that the project took, and the row, bench or test that
+covers it. Where a case has since been simulated, the outcome is given in the
+design notes.
 
-Findings 1 to 10 come from the first reading of the plan and findings 11 and
-12 from a second reading. They are listed in the following table.
+Findings 1 to 10 come from the first reading of the plan, findings 11 and 12
+from a second reading, and findings 13 to 29 from the review of the first cut.
+Where the fix of a later finding belongs to the redesign of the transconductor
+load, the table points to the design notes. A test case named in the table
+fails on the measurement that it replaced. All findings are listed in the
+following table.
 
 .. list-table::
    :header-rows: 1
@@ -156,3 +163,160 @@ Findings 1 to 10 come from the first reading of the plan and findings 11 and
      - headroom row, the project's own row cascode_diode_saturation, the
        device table in the design notes. The wall still fails at fs_hot,
        code 0, 1.6 V by 12 mV (run S1, schematic) and is listed as open.
+   * - 13
+     - At sf_cold the stack Vsd1 + Vsd4 reaches about 1.0 V at 1.4 V and the
+       filter cannot be trimmed. From fs_hot at code 0 and 1.6 V to sf_cold at code
+       31 and 1.4 V, Vsd1 moves by 398 mV and Vsd4 by 485 mV, mostly with
+       temperature, because the weakly inverted pfets drift by -1.9 and
+       -2.5 mV/K against -0.6 and -1.3 mV/K for the followers. 108 sizings of M1,
+       M3 and the sink left the Vsd1 spread between 385 and 420 mV.
+     - serious
+     - See the design notes.
+     - headroom, pfet_saturation and cascode_diode_saturation rows at every
+       corner, every filter row at sf_cold
+   * - 14
+     - The headroom bench reads 1.61 V at ff_hot although every device keeps its
+       margin. The pair's output conductance (about 7 %/V) times d4 - out moves the
+       share of the tail to 2.3 % at 1.6 V and code 0.
+     - serious
+     - See the design notes.
+     - headroom row at ff_hot and fs_hot
+   * - 15
+     - The stability bench took the highest \|gm\| up to 1 GHz. The \|gm\| of a
+       7/8 pair falls to a minimum near 23 MHz and rises to 1 GHz through the pair's
+       capacitance, which read as 22 dB of peaking while the first cut's loops had
+       88 to 141 degrees of phase margin. A window that ends at the -3 dB point
+       does not exist at code 31, where \|gm\| never falls by 3 dB before the
+       feedthrough lifts it.
+     - serious
+     - Peaking is taken from 10 kHz to 20 MHz. The loops are judged by their own
+       row, the largest overshoot of g1 and g4 after a 0.3 nA step with a 10 ns
+       edge into each at codes 0 and 31. Overshoot is read as the swing back past
+       the final value, which a loop with a zero does not make unless it rings.
+       Phase margins of both loops by double injection, from a probed copy of the
+       ota written at run time, go into the design notes.
+     - mirror_stability, level_shift_loops and level_shift_loops_drawn rows,
+       tests peaking_feedthrough, overshoot_second_order, overshoot_zero,
+       overshoot_still, overshoot_worst_high_first, overshoot_worst_low_first and
+       margin_two_pole
+   * - 16
+     - The start-up bench compared each node with its own final value. A flat
+       line read 0 us and passed, and at sf_cold and code 31 a broken end state (lp
+       at 0.578 V, g4 of two transconductors at 10 uV) read as met.
+     - serious
+     - Every watched node (g1 and g4 of all four transconductors, nbs, nref, int,
+       lp and out) is judged within 2 mV of the operating point of the same corner
+       and code, taken by an op analysis in the same deck. A node must leave its
+       first value, lp must end within 50 mV of vcm, and every signal and target
+       is removed after it is read. Codes 0 and 31 are kept.
+     - startup row, tests settle_flat, settle_dead, settle_wrong_level,
+       settle_rise_and_fall, settle_worst_slow_first, settle_worst_fast_first and
+       settle_stale_signal
+   * - 17
+     - Q was read where lp lags 90 degrees. Excess phase moves that point below
+       f0, so at tt the bench read 0.703 where a fit of the magnitude gives 0.64
+       (f0 of 2.25 MHz), and the response droops 0.27 dB at 1 MHz below a
+       Butterworth of the same cutoff. C1/C2 = 8/3 was chosen against the biased
+       reading.
+     - serious
+     - Q comes from a least-squares fit of \|H(lp)\|\ :sup:`2` to a
+       second-order low-pass magnitude from 0.1 to 1.5 fc. C1/C2 is retuned with
+       the load, as given in the design notes.
+     - q_typical row, tests response_lagging, response_leading, response_low_q,
+       response_sparse_fit and response_first_order
+   * - 18
+     - Follower XM3 (0.42/8 at 30 nA) runs 12 to 85 mV above threshold, not in
+       subthreshold as the specification requires. A subthreshold XM3 raises Vsd1
+       at sf_cold and code 31 by about 94 mV.
+     - serious
+     - See the design notes.
+     - follower_subthreshold row of the project's own, device table
+   * - 19
+     - A vcm of 0.8 V has no window on the walls of the plan. The tail needs
+       vcm >= 0.81 V with a slow nfet and cold (fs at 1.4 V and 0 C is worse than
+       ss_cold), and M5 needs vcm <= 0.78 V at sf_cold and code 31 with the first
+       cut's Vsd1.
+     - serious
+     - See the design notes.
+     - headroom row, crossings table
+   * - 20
+     - The headroom and stability benches fed the ota 2.8 and 9.9 uA from ideal
+       sources, 6 % under the filter's code-31 tail.
+     - moderate
+     - The stability bench takes its tail and follower-sink bias from the
+       project's bias_gen and trim_dac at codes 0 and 31, with a 10 uA reference
+       and the trim pins driven through 1 kOhm. The headroom bench follows with
+       the load redesign (see the design notes).
+     - mirror_stability, level_shift_loops and headroom rows
+   * - 21
+     - The trim search checked only that the cutoff rises from code 0 to code
+       31, so it settled on code 29 with a 0.14 MHz cutoff. The range bench could
+       print the previous code's cutoff when a measurement failed.
+     - moderate
+     - The search fails unless the cutoff rises through the chosen code and its
+       neighbours, the chosen code and one neighbour straddle 2 MHz, and the step
+       between them is at most four times the mean step from code 0 to code 31.
+       At a clamped end the clamp is stated instead. The response measurement
+       removes the cutoff before each code, and the range bench fails when none is
+       left.
+     - cutoff_trimmed, cutoff_code0 and cutoff_code31 rows, tests
+       trim_collapsed, trim_neighbour_high, trim_dip and response_stale_cutoff
+   * - 22
+     - The p-well to deep n-well junctions of the pair and the buffer, the
+       ota's internal wire loads and the MIM bottom plates are missing from the
+       schematic.
+     - moderate
+     - See the design notes.
+     - every row, the extracted core
+   * - 23
+     - A 20 MHz bandwidth budget conflicts with the fs_hot M4 wall once the well
+       sits on d4 (10 to 14 MHz at code 0 for M6 from 100/0.15 to 40/0.15), and it
+       is not what the filter feels.
+     - moderate
+     - See the design notes.
+     - q_typical and peaking rows
+   * - 24
+     - The forward junction current of a well on its diode node is 30 times
+       larger at sf, 1.6 V and 70 C (13 nA by hand for M4) than at sf_cold.
+     - moderate
+     - See the design notes.
+     - design notes, device table
+   * - 25
+     - With the sinks lowered to 13 nA at code 0, a variant that was tried, the
+       bypass capacitor of g1 slews about 0.75 V and g4 settles in about 70 us
+       against the 100 us limit.
+     - moderate
+     - See the design notes.
+     - startup row at codes 0 and 31
+   * - 26
+     - Integrated noise is about 145 uVrms, 1.4 times the plan's estimate,
+       because the weakly inverted mirror has about 2.9 times the pair's gm. The
+       strongly inverted pair also raises the mirror's share of the offset to
+       about 6 mV at out.
+     - minor
+     - See the design notes.
+     - noise row, offset_sigma stretch row
+   * - 27
+     - With wells on both diode nodes at sf, 1.4 V, 70 C and code 31, a case
+       that the range rows simulate but the headroom row did not, the junctions
+       carry 18 nA (M1, M2) and 45 to 52 nA (M4, M5). The copy is then 3.5 % off
+       against the 2 % test, gm is 2.2 % low and lp is 7 mV off. With the trial's
+       junction areas corrected the copy is still 2.25 % off.
+     - moderate
+     - See the design notes.
+     - headroom row at 70 C, cutoff_code31 row at 70 C
+   * - 28
+     - The n-well to substrate diodes of the wells (about 50 fF on d1 and 15 fF
+       on d4) are in no netlist, and Magic extracts only their area part. They add
+       about 0.7 to 1 degree of excess phase at 2 MHz and code 0, and raise Q by
+       about 1.3 %.
+     - minor
+     - See the design notes.
+     - q_typical and peaking rows, the extracted core
+   * - 29
+     - The window margins of the trial were taken with a 9.9 uA tail at code
+       31, but the range needs about 16 uA with the 7/8 pair, which cuts the
+       sf_cold margins of M5, the g4 sink and the pair by about 35 to 40 mV.
+     - moderate
+     - See the design notes.
+     - headroom row, crossings table
