@@ -22,9 +22,9 @@ design notes.
 Findings 1 to 10 come from the first reading of the plan, findings 11 and 12
 from a second reading, and findings 13 to 29 from the review of the first cut.
 Where the fix of a later finding belongs to the redesign of the transconductor
-load, the table points to the design notes. A test case named in the table
-fails on the measurement that it replaced. All findings are listed in the
-following table.
+load, the table points to the design notes. Every measurement repair in the
+table has at least one named test case that fails on the measurement that it
+replaced. All findings are listed in the following table.
 
 .. list-table::
    :header-rows: 1
@@ -260,7 +260,8 @@ following table.
        removes the cutoff before each code, and the range bench fails when none is
        left.
      - cutoff_trimmed, cutoff_code0 and cutoff_code31 rows, tests
-       trim_collapsed, trim_neighbour_high, trim_dip and response_stale_cutoff
+       trim_collapsed, trim_neighbour_high, trim_not_rising, trim_dip and
+       response_stale_cutoff
    * - 22
      - The p-well to deep n-well junctions of the pair and the buffer, the
        ota's internal wire loads and the MIM bottom plates are missing from the
