@@ -74,6 +74,7 @@ proc finite {value} {
 #   * expect NAME below LIMIT    figure NAME under LIMIT
 #   * expect NAME: VALUE TOL     diagnostic "NAME: number" within TOL of VALUE
 #   * expect text WORDS          the log holds WORDS
+#   * expect no NAME             figure NAME is never printed
 proc read_expectations {deck} {
     set channel [open $deck]
     set lines [split [read $channel] \n]
@@ -89,6 +90,8 @@ proc read_expectations {deck} {
             lappend expectations [list error]
         } elseif {[regexp {^text\s+(.+)$} $rest -> words]} {
             lappend expectations [list text $words]
+        } elseif {[regexp {^no\s+([A-Za-z_]\w*)$} $rest -> name]} {
+            lappend expectations [list absent [string tolower $name]]
         } elseif {[regexp {^([A-Za-z_]\w*)\s+below\s+(\S+)$} $rest -> name limit] && [finite $limit]} {
             lappend expectations [list below [string tolower $name] $limit]
         } elseif {[regexp {^([A-Za-z_]\w*):\s+(\S+)\s+(\S+)$} $rest -> name value tolerance] \
@@ -152,6 +155,12 @@ proc judge {log expectations} {
             text {
                 if {[string first $name $log] < 0} {
                     return "no line holds '$name'"
+                }
+            }
+            absent {
+                set values [values_of $figures $name]
+                if {[llength $values] > 0} {
+                    return "printed $name = [lindex $values 0], expected none"
                 }
             }
             diagnostic {

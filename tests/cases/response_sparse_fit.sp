@@ -3,9 +3,10 @@ Response too coarse for the magnitude fit
 * response_sparse_fit.sp  Five points a decade, too few between 0.1 and 1.5 fc
 * ----------------------------------------------------------------------------
 * 0.1 to 1.5 fc spans 1.18 decades, so five points a decade leave five or
-* six points for three unknowns, and the include must refuse the fit.
-* expect error
+* six points for three unknowns, and the include must refuse the fit and
+* leave q unprinted.
 * expect text too few points
+* expect no q
 
 .param twopi = 6.283185307179586
 .param f0 = 2meg  q0 = 0.7071067811865476  c0 = 100p
