@@ -69,11 +69,12 @@ proc finite {value} {
 # ----------------------------------------------------------------------------
 
 # A case states what it expects in its header lines:
-#   * expect error               an Error line and no figure
+#   * expect error               an Error line and no figure it does not name
 #   * expect NAME VALUE TOL      figure NAME within TOL of VALUE
 #   * expect NAME below LIMIT    figure NAME under LIMIT
 #   * expect NAME: VALUE TOL     diagnostic "NAME: number" within TOL of VALUE
 #   * expect text WORDS          the log holds WORDS
+#   * expect no NAME             figure NAME is never printed
 proc read_expectations {deck} {
     set channel [open $deck]
     set lines [split [read $channel] \n]
@@ -89,6 +90,8 @@ proc read_expectations {deck} {
             lappend expectations [list error]
         } elseif {[regexp {^text\s+(.+)$} $rest -> words]} {
             lappend expectations [list text $words]
+        } elseif {[regexp {^no\s+([A-Za-z_]\w*)$} $rest -> name]} {
+            lappend expectations [list absent [string tolower $name]]
         } elseif {[regexp {^([A-Za-z_]\w*)\s+below\s+(\S+)$} $rest -> name limit] && [finite $limit]} {
             lappend expectations [list below [string tolower $name] $limit]
         } elseif {[regexp {^([A-Za-z_]\w*):\s+(\S+)\s+(\S+)$} $rest -> name value tolerance] \
@@ -124,12 +127,21 @@ proc judge {log expectations} {
     set diagnostics [diagnostic_lines $log]
     set wants_error [expr {[lsearch -index 0 $expectations error] >= 0}]
 
+    # Beside an error, only figures that the case names may be printed
+    set expected {}
+    foreach expectation $expectations {
+        if {[lindex $expectation 0] in {figure below}} {
+            lappend expected [lindex $expectation 1]
+        }
+    }
     if {$wants_error} {
         if {[llength $errors] == 0} {
             return "no Error line"
         }
-        if {[llength $figures] > 0} {
-            return "printed [lindex $figures 0] = [lindex $figures 1] beside its error"
+        foreach {name found} $figures {
+            if {$name ni $expected} {
+                return "printed $name = $found beside its error"
+            }
         }
     } elseif {[llength $errors] > 0} {
         return "ngspice printed '[lindex $errors 0]'"
@@ -143,6 +155,12 @@ proc judge {log expectations} {
             text {
                 if {[string first $name $log] < 0} {
                     return "no line holds '$name'"
+                }
+            }
+            absent {
+                set values [values_of $figures $name]
+                if {[llength $values] > 0} {
+                    return "printed $name = [lindex $values 0], expected none"
                 }
             }
             diagnostic {
