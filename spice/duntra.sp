@@ -22,19 +22,45 @@ xgm2   vdd vss vcm  lp   int  tail2 nbs                        ota
 xgm3   vdd vss int  vcm  lp   tail3 nbs                        ota
 xgm4   vdd vss vcm  lp   lp   tail4 nbs                        ota
 
-* C1/C2 = 8/3 from one 300 um^2 unit (0.6 pF). The ratio is above the
-* ideal 2 because the transconductors' excess phase raises Q.
-xc1a   int  vss  sky130_fd_pr__cap_mim_m3_1  w=20  l=15
-xc1b   int  vss  sky130_fd_pr__cap_mim_m3_1  w=20  l=15
-xc1c   int  vss  sky130_fd_pr__cap_mim_m3_1  w=20  l=15
-xc1d   int  vss  sky130_fd_pr__cap_mim_m3_1  w=20  l=15
-xc1e   int  vss  sky130_fd_pr__cap_mim_m3_1  w=20  l=15
-xc1f   int  vss  sky130_fd_pr__cap_mim_m3_1  w=20  l=15
-xc1g   int  vss  sky130_fd_pr__cap_mim_m3_1  w=20  l=15
-xc1h   int  vss  sky130_fd_pr__cap_mim_m3_1  w=20  l=15
-xc2a   lp   vss  sky130_fd_pr__cap_mim_m3_1  w=20  l=15
-xc2b   lp   vss  sky130_fd_pr__cap_mim_m3_1  w=20  l=15
-xc2c   lp   vss  sky130_fd_pr__cap_mim_m3_1  w=20  l=15
+* C1/C2 = 27/9 from one 63 um^2 unit (0.13 pF), set from the magnitude Q
+* at tt. The ratio is above the ideal 2 because the transconductors' excess
+* phase and gate capacitance raise Q.
+xc1_1   int  vss  sky130_fd_pr__cap_mim_m3_1  w=7.95  l=7.95
+xc1_2   int  vss  sky130_fd_pr__cap_mim_m3_1  w=7.95  l=7.95
+xc1_3   int  vss  sky130_fd_pr__cap_mim_m3_1  w=7.95  l=7.95
+xc1_4   int  vss  sky130_fd_pr__cap_mim_m3_1  w=7.95  l=7.95
+xc1_5   int  vss  sky130_fd_pr__cap_mim_m3_1  w=7.95  l=7.95
+xc1_6   int  vss  sky130_fd_pr__cap_mim_m3_1  w=7.95  l=7.95
+xc1_7   int  vss  sky130_fd_pr__cap_mim_m3_1  w=7.95  l=7.95
+xc1_8   int  vss  sky130_fd_pr__cap_mim_m3_1  w=7.95  l=7.95
+xc1_9   int  vss  sky130_fd_pr__cap_mim_m3_1  w=7.95  l=7.95
+xc1_10  int  vss  sky130_fd_pr__cap_mim_m3_1  w=7.95  l=7.95
+xc1_11  int  vss  sky130_fd_pr__cap_mim_m3_1  w=7.95  l=7.95
+xc1_12  int  vss  sky130_fd_pr__cap_mim_m3_1  w=7.95  l=7.95
+xc1_13  int  vss  sky130_fd_pr__cap_mim_m3_1  w=7.95  l=7.95
+xc1_14  int  vss  sky130_fd_pr__cap_mim_m3_1  w=7.95  l=7.95
+xc1_15  int  vss  sky130_fd_pr__cap_mim_m3_1  w=7.95  l=7.95
+xc1_16  int  vss  sky130_fd_pr__cap_mim_m3_1  w=7.95  l=7.95
+xc1_17  int  vss  sky130_fd_pr__cap_mim_m3_1  w=7.95  l=7.95
+xc1_18  int  vss  sky130_fd_pr__cap_mim_m3_1  w=7.95  l=7.95
+xc1_19  int  vss  sky130_fd_pr__cap_mim_m3_1  w=7.95  l=7.95
+xc1_20  int  vss  sky130_fd_pr__cap_mim_m3_1  w=7.95  l=7.95
+xc1_21  int  vss  sky130_fd_pr__cap_mim_m3_1  w=7.95  l=7.95
+xc1_22  int  vss  sky130_fd_pr__cap_mim_m3_1  w=7.95  l=7.95
+xc1_23  int  vss  sky130_fd_pr__cap_mim_m3_1  w=7.95  l=7.95
+xc1_24  int  vss  sky130_fd_pr__cap_mim_m3_1  w=7.95  l=7.95
+xc1_25  int  vss  sky130_fd_pr__cap_mim_m3_1  w=7.95  l=7.95
+xc1_26  int  vss  sky130_fd_pr__cap_mim_m3_1  w=7.95  l=7.95
+xc1_27  int  vss  sky130_fd_pr__cap_mim_m3_1  w=7.95  l=7.95
+xc2_1   lp   vss  sky130_fd_pr__cap_mim_m3_1  w=7.95  l=7.95
+xc2_2   lp   vss  sky130_fd_pr__cap_mim_m3_1  w=7.95  l=7.95
+xc2_3   lp   vss  sky130_fd_pr__cap_mim_m3_1  w=7.95  l=7.95
+xc2_4   lp   vss  sky130_fd_pr__cap_mim_m3_1  w=7.95  l=7.95
+xc2_5   lp   vss  sky130_fd_pr__cap_mim_m3_1  w=7.95  l=7.95
+xc2_6   lp   vss  sky130_fd_pr__cap_mim_m3_1  w=7.95  l=7.95
+xc2_7   lp   vss  sky130_fd_pr__cap_mim_m3_1  w=7.95  l=7.95
+xc2_8   lp   vss  sky130_fd_pr__cap_mim_m3_1  w=7.95  l=7.95
+xc2_9   lp   vss  sky130_fd_pr__cap_mim_m3_1  w=7.95  l=7.95
 
 * ----------------------------------------------------------------------------
 * Output

@@ -10,9 +10,6 @@
 * The body sits on out in its own p-well, so the gain has no body-effect loss.
 * W/L = 60/0.25 holds the follower near weak inversion (gm/Id about 21), and
 * L = 0.25 has a quarter of the gds of L = 0.15 at the same current.
-* The p-well to deep n-well junction (about 25 fF) is left out. The kit's
-* pw2dn diode placed on out breaks current balance at that node in ngspice's
-* operating point, by up to 1 uA.
 
 XFOLLOW  vdd  in    out  out  sky130_fd_pr__nfet_01v8_lvt  w=60  l=0.25  nf=12  ad=8.7   as=10.15  pd=63.48  ps=74.06
 
@@ -79,5 +76,17 @@ XSINK53  out     nref    vss     vss     sky130_fd_pr__nfet_01v8      w=4    l=4
 XSINK54  out     nref    vss     vss     sky130_fd_pr__nfet_01v8      w=4    l=4    nf=1  ad=1.16   as=1.16   pd=8.58   ps=8.58
 XSINK55  out     nref    vss     vss     sky130_fd_pr__nfet_01v8      w=4    l=4    nf=1  ad=1.16   as=1.16   pd=8.58   ps=8.58
 XSINK56  out     nref    vss     vss     sky130_fd_pr__nfet_01v8      w=4    l=4    nf=1  ad=1.16   as=1.16   pd=8.58   ps=8.58
+
+* ----------------------------------------------------------------------------
+* Well junction
+* ----------------------------------------------------------------------------
+* The p-well sits on out and the deep n-well on vdd (64 um^2 and 32 um), so
+* the junction is reverse biased by vdd - out. The kit's pw2dn cell cannot be
+* used with its anode off ground, because its series resistance of
+* 900e-12 ohm per um^2 swamps the node and the operating point then misses
+* current balance by microamps. The junction is held as its capacitance at
+* 1.05 V reverse bias.
+
+CPW      out     vdd     27f
 
 .ends out_buffer

@@ -55,8 +55,6 @@ XTAIL1_FIXED7      tail1   nref    vss   vss   sky130_fd_pr__nfet_01v8      w=4 
 XTAIL1_FIXED8      tail1   nref    vss   vss   sky130_fd_pr__nfet_01v8      w=4     l=4     nf=1  ad=1.16   as=1.16   pd=8.58  ps=8.58
 XTAIL1_FIXED9      tail1   nref    vss   vss   sky130_fd_pr__nfet_01v8      w=4     l=4     nf=1  ad=1.16   as=1.16   pd=8.58  ps=8.58
 XTAIL1_FIXED10     tail1   nref    vss   vss   sky130_fd_pr__nfet_01v8      w=4     l=4     nf=1  ad=1.16   as=1.16   pd=8.58  ps=8.58
-XTAIL1_FIXED11     tail1   nref    vss   vss   sky130_fd_pr__nfet_01v8      w=4     l=4     nf=1  ad=1.16   as=1.16   pd=8.58  ps=8.58
-XTAIL1_FIXED12     tail1   nref    vss   vss   sky130_fd_pr__nfet_01v8      w=4     l=4     nf=1  ad=1.16   as=1.16   pd=8.58  ps=8.58
 
 XTAIL1_BIT0_1      tail1   gate0   vss   vss   sky130_fd_pr__nfet_01v8      w=4     l=4     nf=1  ad=1.16   as=1.16   pd=8.58  ps=8.58
 
@@ -108,8 +106,6 @@ XTAIL2_FIXED7      tail2   nref    vss   vss   sky130_fd_pr__nfet_01v8      w=4 
 XTAIL2_FIXED8      tail2   nref    vss   vss   sky130_fd_pr__nfet_01v8      w=4     l=4     nf=1  ad=1.16   as=1.16   pd=8.58  ps=8.58
 XTAIL2_FIXED9      tail2   nref    vss   vss   sky130_fd_pr__nfet_01v8      w=4     l=4     nf=1  ad=1.16   as=1.16   pd=8.58  ps=8.58
 XTAIL2_FIXED10     tail2   nref    vss   vss   sky130_fd_pr__nfet_01v8      w=4     l=4     nf=1  ad=1.16   as=1.16   pd=8.58  ps=8.58
-XTAIL2_FIXED11     tail2   nref    vss   vss   sky130_fd_pr__nfet_01v8      w=4     l=4     nf=1  ad=1.16   as=1.16   pd=8.58  ps=8.58
-XTAIL2_FIXED12     tail2   nref    vss   vss   sky130_fd_pr__nfet_01v8      w=4     l=4     nf=1  ad=1.16   as=1.16   pd=8.58  ps=8.58
 
 XTAIL2_BIT0_1      tail2   gate0   vss   vss   sky130_fd_pr__nfet_01v8      w=4     l=4     nf=1  ad=1.16   as=1.16   pd=8.58  ps=8.58
 
@@ -161,8 +157,6 @@ XTAIL3_FIXED7      tail3   nref    vss   vss   sky130_fd_pr__nfet_01v8      w=4 
 XTAIL3_FIXED8      tail3   nref    vss   vss   sky130_fd_pr__nfet_01v8      w=4     l=4     nf=1  ad=1.16   as=1.16   pd=8.58  ps=8.58
 XTAIL3_FIXED9      tail3   nref    vss   vss   sky130_fd_pr__nfet_01v8      w=4     l=4     nf=1  ad=1.16   as=1.16   pd=8.58  ps=8.58
 XTAIL3_FIXED10     tail3   nref    vss   vss   sky130_fd_pr__nfet_01v8      w=4     l=4     nf=1  ad=1.16   as=1.16   pd=8.58  ps=8.58
-XTAIL3_FIXED11     tail3   nref    vss   vss   sky130_fd_pr__nfet_01v8      w=4     l=4     nf=1  ad=1.16   as=1.16   pd=8.58  ps=8.58
-XTAIL3_FIXED12     tail3   nref    vss   vss   sky130_fd_pr__nfet_01v8      w=4     l=4     nf=1  ad=1.16   as=1.16   pd=8.58  ps=8.58
 
 XTAIL3_BIT0_1      tail3   gate0   vss   vss   sky130_fd_pr__nfet_01v8      w=4     l=4     nf=1  ad=1.16   as=1.16   pd=8.58  ps=8.58
 
@@ -214,8 +208,6 @@ XTAIL4_FIXED7      tail4   nref    vss   vss   sky130_fd_pr__nfet_01v8      w=4 
 XTAIL4_FIXED8      tail4   nref    vss   vss   sky130_fd_pr__nfet_01v8      w=4     l=4     nf=1  ad=1.16   as=1.16   pd=8.58  ps=8.58
 XTAIL4_FIXED9      tail4   nref    vss   vss   sky130_fd_pr__nfet_01v8      w=4     l=4     nf=1  ad=1.16   as=1.16   pd=8.58  ps=8.58
 XTAIL4_FIXED10     tail4   nref    vss   vss   sky130_fd_pr__nfet_01v8      w=4     l=4     nf=1  ad=1.16   as=1.16   pd=8.58  ps=8.58
-XTAIL4_FIXED11     tail4   nref    vss   vss   sky130_fd_pr__nfet_01v8      w=4     l=4     nf=1  ad=1.16   as=1.16   pd=8.58  ps=8.58
-XTAIL4_FIXED12     tail4   nref    vss   vss   sky130_fd_pr__nfet_01v8      w=4     l=4     nf=1  ad=1.16   as=1.16   pd=8.58  ps=8.58
 
 XTAIL4_BIT0_1      tail4   gate0   vss   vss   sky130_fd_pr__nfet_01v8      w=4     l=4     nf=1  ad=1.16   as=1.16   pd=8.58  ps=8.58
 

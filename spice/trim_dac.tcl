@@ -10,7 +10,7 @@
 # fixed_units is K, the always-on units of every tail. Each tail carries
 # Iu*(K + code), and moving K between 8 and 14 trades range against step size.
 
-set fixed_units  12
+set fixed_units  10
 set bits         5
 set arrays       4
 
