@@ -53,8 +53,7 @@ rt3    trims3 trim3  1k
 rt4    trims4 trim4  1k
 
 * Bias generator and tail DAC
-* The ota takes tail1 and the rival tail2. The two spare arrays sink from
-* vdd, so every array sees its own drain and nref carries the filter's load.
+* The ota takes tail1 and the rival tail2. The spare arrays sink from vdd.
 xbias  vdd 0 iref nref nbs                                     bias_gen
 xdac   vdd 0 nref trim0 trim1 trim2 trim3 trim4
 +      tail1 tail2 vdd vdd                                     trim_dac
@@ -107,7 +106,8 @@ xrival vdd 0 inps inns outs tail2 stacked_ota
 * Sweeps and saturation margins
 * ----------------------------------------------------------------------------
 * A point is good when the copy and the input-side share of the tail are
-* within 2% and every listed device keeps Vds >= Vdsat + 50 mV.
+* within 2% and every listed device keeps Vds >= Vdsat + 50 mV. One fixed
+* unit stands for the tail array, whose units share drain and gate when on.
 
 .control
 setplot const

@@ -6,87 +6,103 @@
 Duntra design notes
 =====================
 
-1. Runs
+1. Design
+=========
+
+Each transconductor is a 7/8 nfet_01v8_lvt pair loaded by a level-shifted
+cascode pfet mirror. The diode pair M1 and M2 sits in one n-well tied to its
+diode node d1, and the cascode pair M4 and M5 in one n-well tied to d4. Each
+well forward-biases the sources of its pair by that stage's Vsd, so the pfet
+threshold falls where Vsd is largest (slow pfet, cold) and the spread of the
+stack between the skewed corners is compressed. The copies M2 and M5 share
+the wells of their diodes, so the copy keeps the diodes' body bias. The
+followers XM3 and XM6 stay in subthreshold at every corner with their bulks
+on vss, and their sinks take a fixed 31 nA from the bias generator's
+divider.
+
+The values that set the filter are listed below. Device sizes are given in
+the netlists.
+
+=============================  ===================  ==============================
+Quantity                       Value                Set by
+=============================  ===================  ==============================
+C1 (node int)                  3.54 pF, 27 units    cutoff range, section 3
+C2 (node lp)                   1.18 pF, 9 units     magnitude Q at tt, section 6
+MIM unit                       7.95 x 7.95 um       0.131 pF
+Unit current Iu                0.25 uA              iref / 40 reference units
+Fixed units K                  10                   range margins, section 3
+Tail current, code 0 / 31      2.5 / 10.25 uA       Iu (K + code)
+Follower sink current          31 nA                divider, 1/31 of 1.0 uA
+vcm                            0.85 V               window of section 4
+Output buffer sink             14 uA                56 units
+=============================  ===================  ==============================
+
+The finger plan below sets the junction areas of every device. Each
+diffusion strip is 0.29 um long, as the kit's Magic generator draws it, and
+inner strips are shared between fingers. The sources of the mirror pfets
+take the inner strips, so the forward-biased junction is the smaller one.
+
+=========  ===============  ===========  ===  ==============================
+Device     Model            W/L (um)     nf   Source and drain strips
+=========  ===============  ===========  ===  ==============================
+XM9, XM10  nfet_01v8_lvt    7/8          2    drain inner, source outer two
+XM1, XM2   pfet_01v8        32/1         4    source inner two, drain three
+XM4, XM5   pfet_01v8        8/0.18       2    source inner, drain outer two
+XM3        nfet_01v8        4.2/8        1    one each
+XM6        nfet_01v8        100/0.15     10   source (g4) inner five
+XM7, XM8   nfet_01v8        0.5/8        1    one each
+=========  ===============  ===========  ===  ==============================
+
+1.1 Parasitics in the schematic
+-------------------------------
+
+The transconductor netlist carries the junctions and wire loads below, in
+blocks apart from the core. The n-well diodes use the kit's parasitic pd2nw
+cell, whose parameters are those of the n-well to substrate junction. The
+kit's diode cells have a series resistance of 900e-12 ohm per um^2 of area,
+which is harmless with the anode on vss but voids the operating point with
+the anode on a signal node (section 8). The two p-well to deep n-well
+junctions are therefore held as their capacitance at the reverse bias of
+normal operation.
+
+===============================  ================  ==================  ==========
+Element                          Nodes             Geometry            At 0 V
+===============================  ================  ==================  ==========
+d1 well to substrate (XDW1)      vss to d1         180 um^2, 56 um     49 fF
+d4 well to substrate (XDW4)      vss to d4         32 um^2, 23 um      16 fF
+Pair p-well to deep n-well       tail to vdd       228 um^2, 62 um     76 fF at 1.3 V
+Buffer p-well to deep n-well     out to vdd        64 um^2, 32 um      27 fF at 1.05 V
+Wire-load estimates              d1, d4, d2, tail  3 fF each
+Wire-load estimates              g1, g4, out       2, 2 and 4 fF
+===============================  ================  ==================  ==========
+
+2. Runs
 =======
 
 Every figure in these notes comes from a schematic simulation with the kit's
-models. Nothing has been drawn or extracted yet, and the Verilog-A model does
-not exist yet. The runs are named in the following table and cited by their
-names below. All were made on 2026-12-25 with the circuit as committed.
-Figures from earlier sizings (sections 4, 5.4, 6 and 7) come from schematic
-runs of the headroom, ac, stability and offset benches in earlier sessions,
-whose logs were not kept, and are marked as such where they appear.
+models. Nothing has been drawn or extracted yet. The runs are named in the
+following table and cited by their names below. Each command ran once per
+corner named, and a row's own temperatures (0 and 70 C for the headroom and
+range rows) were run with the corner's.
 
-.. list-table::
-   :header-rows: 1
-   :widths: 8 60 32
-
-   * - Run
-     - Command
-     - Scope
-   * - S1
-     - ``signoff run signoff/duntra.toml``
-     - every row at every corner, mismatch samples at tt
-   * - S2
-     - ``signoff sim signoff/duntra.toml code_sweep --corner tt --at temp=0,27,70``
-     - cutoff at all 32 codes
-   * - S3
-     - ``signoff sim signoff/duntra.toml code_sweep --corner sf_cold``, and
-       the same with ``--at vcm_level=0.65,0.7,0.75,0.8``
-     - cutoff at all 32 codes at sf_cold
-   * - S4
-     - ``signoff sim signoff/duntra.toml device_table --corner C`` for each
-       of the five corners
-     - operating point of gm3 in the filter at codes 0, 11 and 31
-   * - S5
-     - ``signoff sim signoff/duntra.toml ac --corner C --at vcm_level=0.7,0.75,0.8,0.85,0.9,0.95,1.0``
-       for each corner
-     - trimmed response against vcm
-   * - S6
-     - ``signoff sim signoff/duntra.toml code_sweep --corner C --at vcm_level=0.65,0.7,0.75``
-       for tt, ss_cold, ff_hot and fs_hot
-     - cutoff range against vcm
-
-2. Design values
-================
-
-The values that set the filter are listed below. Device sizes and the reason
-for each are given beside the devices in the netlists.
-
-.. list-table::
-   :header-rows: 1
-   :widths: 40 25 35
-
-   * - Quantity
-     - Value
-     - Set by
-   * - C1 (node int)
-     - 4.8 pF, 8 MIM units
-     - cutoff at code 11 at tt
-   * - C2 (node lp)
-     - 1.8 pF, 3 MIM units
-     - Q at tt (section 6)
-   * - Unit current Iu
-     - 0.25 uA
-     - iref / 40 reference units
-   * - Fixed units K
-     - 12
-     - range margins (section 3)
-   * - Tail current, code 0 / 11 / 31
-     - 3.0 / 5.75 / 10.75 uA
-     - Iu (K + code)
-   * - Follower sink current
-     - 31 nA
-     - bias_gen divider, 1/31 of 1.0 uA
-   * - vcm
-     - 0.85 V
-     - section 4
-   * - Output buffer sink
-     - 14 uA
-     - 56 units
-
-The tail currents measured in run S4 at tt (sum of the pair's drain currents
-in gm3) are 2.97, 5.66 and 10.52 uA at codes 0, 11 and 31.
+=====  ==================================================================================  ==========================
+Run    Command                                                                             Corners
+=====  ==================================================================================  ==========================
+R1     ``signoff sim signoff/duntra.toml headroom --corner C``                             all five
+R2     ``signoff sim signoff/duntra.toml range --corner C``                                all five
+R3     ``signoff sim signoff/duntra.toml ac --corner C``                                   all five, 10 samples at tt
+R4     ``signoff sim signoff/duntra.toml thd --corner C --samples 0``                      all five
+R5     ``signoff sim signoff/duntra.toml supply --corner tt``, same for noise              tt
+R6     ``signoff sim signoff/duntra.toml device_table --corner C --at temp=0,70``          all five
+R7     ``signoff sim signoff/duntra.toml headroom --corner C``
+       ``--at vcm=0.80,0.82,0.83,0.84,0.85,0.86,0.87,0.88 --at temp=0,70``                 all five
+R8     ``signoff sim signoff/duntra.toml thd --corner tt --samples 0``
+       ``--at vcm_level=0.75,0.8,0.85,0.9,0.95``                                           tt
+R9     ``signoff sim signoff/duntra.toml ac --corner fs_hot --samples 0``
+       ``--at vdd=1.4 --at temp=0 --at vcm_level=0.8,0.85,0.9``, and the same
+       on sf_cold with ``--at vdd=1.6 --at temp=70``                                       fs, sf
+R10    ``signoff sim signoff/duntra.toml code_sweep --corner tt --at temp=0,27,70``        tt
+=====  ==================================================================================  ==========================
 
 3. Trim range
 =============
@@ -94,220 +110,115 @@ in gm3) are 2.97, 5.66 and 10.52 uA at codes 0, 11 and 31.
 3.1 Cutoff against code
 -----------------------
 
-The cutoff at tt against code is given in the following table (run S2). The
-trim search of the ac bench picks code 11 at tt, 27 C.
+The cutoff at tt against code is given in the following table (run R10). The
+trim search of the ac bench picks code 9 at tt, 27 C (2.010 MHz, run R3).
 
-.. list-table::
-   :header-rows: 1
-   :widths: 10 18 18 18 10 18 18 18
+======  ========  =========  =========  ======  ========  =========  =========
+Code    0 C, MHz  27 C, MHz  70 C, MHz  Code    0 C, MHz  27 C, MHz  70 C, MHz
+======  ========  =========  =========  ======  ========  =========  =========
+0       1.436     1.354      1.248      16      2.557     2.392      2.183
+1       1.530     1.442      1.328      17      2.610     2.440      2.225
+2       1.618     1.524      1.403      18      2.662     2.488      2.267
+3       1.703     1.603      1.474      19      2.712     2.534      2.309
+4       1.783     1.678      1.542      20      2.763     2.579      2.348
+5       1.861     1.750      1.607      21      2.810     2.625      2.388
+6       1.935     1.819      1.670      22      2.858     2.668      2.426
+7       2.007     1.885      1.729      23      2.905     2.710      2.464
+8       2.076     1.948      1.786      24      2.950     2.754      2.502
+9       2.143     2.010      1.842      25      2.995     2.793      2.537
+10      2.207     2.070      1.895      26      3.040     2.834      2.572
+11      2.270     2.127      1.946      27      3.082     2.874      2.608
+12      2.330     2.184      1.997      28      3.125     2.913      2.642
+13      2.390     2.237      2.045      29      3.168     2.951      2.675
+14      2.446     2.291      2.093      30      3.209     2.989      2.709
+15      2.503     2.341      2.137      31      3.249     3.027      2.742
+======  ========  =========  =========  ======  ========  =========  =========
 
-   * - Code
-     - 0 C (MHz)
-     - 27 C (MHz)
-     - 70 C (MHz)
-     - Code
-     - 0 C (MHz)
-     - 27 C (MHz)
-     - 70 C (MHz)
-   * - 0
-     - 1.342
-     - 1.276
-     - 1.184
-     - 16
-     - 2.394
-     - 2.266
-     - 2.099
-   * - 1
-     - 1.424
-     - 1.353
-     - 1.256
-     - 17
-     - 2.446
-     - 2.315
-     - 2.143
-   * - 2
-     - 1.503
-     - 1.428
-     - 1.325
-     - 18
-     - 2.498
-     - 2.363
-     - 2.188
-   * - 3
-     - 1.579
-     - 1.500
-     - 1.392
-     - 19
-     - 2.548
-     - 2.411
-     - 2.230
-   * - 4
-     - 1.653
-     - 1.570
-     - 1.456
-     - 20
-     - 2.597
-     - 2.456
-     - 2.273
-   * - 5
-     - 1.724
-     - 1.637
-     - 1.519
-     - 21
-     - 2.646
-     - 2.502
-     - 2.314
-   * - 6
-     - 1.793
-     - 1.702
-     - 1.579
-     - 22
-     - 2.693
-     - 2.546
-     - 2.354
-   * - 7
-     - 1.860
-     - 1.765
-     - 1.638
-     - 23
-     - 2.740
-     - 2.589
-     - 2.394
-   * - 8
-     - 1.926
-     - 1.828
-     - 1.694
-     - 24
-     - 2.786
-     - 2.633
-     - 2.432
-   * - 9
-     - 1.990
-     - 1.887
-     - 1.750
-     - 25
-     - 2.830
-     - 2.674
-     - 2.470
-   * - 10
-     - 2.052
-     - 1.945
-     - 1.804
-     - 26
-     - 2.875
-     - 2.715
-     - 2.509
-   * - 11
-     - 2.112
-     - 2.003
-     - 1.856
-     - 27
-     - 2.918
-     - 2.756
-     - 2.544
-   * - 12
-     - 2.172
-     - 2.057
-     - 1.907
-     - 28
-     - 2.960
-     - 2.795
-     - 2.580
-   * - 13
-     - 2.229
-     - 2.111
-     - 1.956
-     - 29
-     - 3.003
-     - 2.834
-     - 2.616
-   * - 14
-     - 2.286
-     - 2.164
-     - 2.005
-     - 30
-     - 3.044
-     - 2.873
-     - 2.651
-   * - 15
-     - 2.340
-     - 2.216
-     - 2.052
-     - 31
-     - 3.083
-     - 2.910
-     - 2.684
+At 27 C the step is 6.5 % at code 0, 3.0 % at code 9 and 1.3 % at code 31.
+The cutoff rises about as the tail current to the power 0.57, because the
+pair is in moderate inversion at code 0 (Vdsat 0.10 V) and in strong
+inversion at code 31 (Vdsat 0.17 to 0.22 V, run R6).
 
-At 27 C the step is 6.0 % at code 0, 2.7 % at code 11 and 1.3 % at code 31,
-so the trimmed cutoff at tt lands within about 1.4 % of 2 MHz. The cutoff
-rises about as the tail current to the power 0.65, since the pair works in
-moderate inversion.
+3.2 Choice of K, Iu and the capacitor level
+--------------------------------------------
 
-3.2 Choice of K and Iu
-----------------------
+K = 10 gives a code-31 to code-0 ratio of about 2.2 at every corner. Iu and
+the capacitor level were then set so that code 0 at ff_hot, 0 C and code 31
+at ss_cold, 70 C keep about the same margin. The range rows at every corner
+are given below (run R2).
 
-K and Iu were chosen so that tt trims near code 10 and both range rows keep
-margin at 0 and 70 C. The range rows at every corner are given below (run S1).
+=========  ================  =================  =================  =================
+Corner     Code 0, 0 C       Code 0, 70 C       Code 31, 0 C       Code 31, 70 C
+=========  ================  =================  =================  =================
+tt         1.436 MHz         1.248 MHz          3.249 MHz          2.742 MHz
+ss_cold    1.228 MHz         1.069 MHz          2.778 MHz          2.346 MHz
+ff_hot     1.694 MHz         1.471 MHz          3.831 MHz          3.229 MHz
+sf_cold    1.427 MHz         1.242 MHz          3.201 MHz          2.718 MHz
+fs_hot     1.441 MHz         1.249 MHz          3.257 MHz          2.748 MHz
+=========  ================  =================  =================  =================
 
-.. list-table::
-   :header-rows: 1
-   :widths: 20 20 20 20 20
+Code 0 stays 5.9 % under the 1.8 MHz limit at ff_hot, 0 C, and code 31
+stays 6.6 % over the 2.2 MHz limit at ss_cold, 70 C. An Iu of 0.333 uA was
+tried first (section 5.5) and left the tail DAC out of saturation at code
+31, so Iu went back to 0.25 uA and the capacitors were made smaller to keep
+the range.
 
-   * - Corner
-     - Code 0, 0 C (MHz)
-     - Code 0, 70 C (MHz)
-     - Code 31, 0 C (MHz)
-     - Code 31, 70 C (MHz)
-   * - tt
-     - 1.342
-     - 1.184
-     - 3.083
-     - 2.684
-   * - ss_cold
-     - 1.169
-     - 1.032
-     - 2.664
-     - 2.331
-   * - ff_hot
-     - 1.555
-     - 1.371
-     - 3.582
-     - 3.114
-   * - sf_cold
-     - 1.277
-     - 1.183
-     - 0.411
-     - 2.483
-   * - fs_hot
-     - 1.336
-     - 1.127
-     - 3.082
-     - 2.672
+3.3 Trimmed response
+--------------------
 
-Code 0 stays 14 % under the 1.8 MHz limit at ff_hot, 0 C. Code 31 reaches
-2.331 MHz at ss_cold, 70 C, 6 % over the 2.2 MHz limit. Iu was raised from
-0.233 uA (43 reference units) to 0.25 uA (40 units) because that point had
-only 2 % of margin in an earlier session's schematic run. K = 12 keeps the
-code-0 margin and puts tt at code 11. The collapse at sf_cold, 0 C is the
-headroom wall of section 5, not a range shortfall.
+The trimmed response at every corner is given below (run R3). The q column
+is the ac bench's reading where lp lags 90 degrees, which excess phase
+biases upward (section 6).
+
+=========  ====  =========  ========  ==========  ===========  =====
+Corner     Code  fc (MHz)   Gain      Peaking     At 8 MHz     q
+=========  ====  =========  ========  ==========  ===========  =====
+tt         9     2.010      -0.29 dB  0.0011 dB   25.5 dB      0.811
+ss_cold    12    1.994      -0.29 dB  0.0019 dB   24.8 dB      0.790
+ff_hot     6     1.968      -0.30 dB  0.0002 dB   26.9 dB      0.837
+sf_cold    7     1.994      -0.31 dB  0.0009 dB   25.9 dB      0.816
+fs_hot     12    2.000      -0.29 dB  0.0014 dB   25.3 dB      0.807
+=========  ====  =========  ========  ==========  ===========  =====
+
+Over the 10 mismatch samples at tt the passband gain stays within -0.53 to
+0.00 dB and the trimmed cutoff within 1.982 to 2.030 MHz (run R3). THD at
+the trimmed code is -48.0, -48.2, -47.6, -46.2 and -50.6 dB at tt, ss_cold,
+ff_hot, sf_cold and fs_hot (run R4). At tt the output noise is 141 uVrms and
+the supply current 44.9 uA at code 9 (run R5).
 
 4. Common-mode level
 ====================
 
-vcm is 0.85 V. The trimmed response at tt, ss_cold, ff_hot and fs_hot stays
-within every ac limit from vcm = 0.7 to 1.0 V (run S5), with the trimmed code
-moving by at most two steps. At sf_cold the trim search stops with an error
-from 0.7 to 0.95 V, and at 1.0 V it settles on a code whose cutoff is
-0.14 MHz, because the pair is in triode (section 5).
+vcm is 0.85 V. Its window is set by two walls that the headroom bench holds
+at their own corners. At fs_hot, 70 C, code 0 and 1.6 V the diode-side
+drain d4 sits 0.5 V above the held output, and the pair's output
+conductance then moves the input share of the tail toward the 2 % limit. At
+sf_cold, 0 C, code 31 and 1.4 V the output cascode M5 runs out of drain
+voltage as vcm rises. The lowest good supply of the headroom bench against
+vcm is given below (run R7). Every entry is the worse of 0 and 70 C, and the
+headroom row asks for at most 1.4 V.
 
-Lowering vcm relieves the pair at sf_cold but not the g4 wall. In run S3 the
-sf_cold cutoff peaks at 1.45 MHz at code 5 with vcm = 0.85 V, and at
-2.52 MHz at code 26 with vcm = 0.65 V, after which g4 falls under its sink.
-Run S6 shows the price. At vcm = 0.65 V code 31 at ss_cold, 0 C reaches only
-2.17 MHz and at fs_hot 2.29 MHz. The level 0.85 V was kept, which is the centre
-of the ss_cold window of 0.775 to 0.92 V that the headroom bench measured on
-an earlier sizing of section 5.4 (earlier session, schematic, log not kept). That window was not measured again on the
-adopted sizing, and THD was not measured against vcm.
+=========  ======  ======  ======  ======  ======  ======  ======  ======
+Corner     0.80 V  0.82 V  0.83 V  0.84 V  0.85 V  0.86 V  0.87 V  0.88 V
+=========  ======  ======  ======  ======  ======  ======  ======  ======
+tt         1.30    1.32    1.33    1.34    1.35    1.35    1.36    1.37
+ss_cold    1.30    1.32    1.33    1.34    1.35    1.36    1.36    1.37
+ff_hot     1.30    1.32    1.33    1.34    1.35    1.35    1.36    1.37
+sf_cold    1.34    1.36    1.37    1.38    1.39    1.40    1.41    1.42
+fs_hot     1.61    1.61    1.61    1.29    1.30    1.31    1.32    1.33
+=========  ======  ======  ======  ======  ======  ======  ======  ======
+
+The window is 0.84 to 0.86 V at the locked corners, so vcm = 0.85 V has
+10 mV of room on either side. The fs entries at 0 C and the sf entries at
+70 C are those of the process crossings (fs, 0 C and sf, 70 C), since the
+bench sweeps the supply itself. In the filter at those crossings the trim
+search still settles for vcm from 0.8 to 0.9 V (run R9). At fs, 1.4 V, 0 C
+the cutoff is 2.012 to 2.018 MHz at code 7, and at sf, 1.6 V, 70 C it is
+1.989 to 1.994 MHz at code 12, with gain within -0.29 to -0.30 dB and no
+peaking over 0.0015 dB.
+
+THD at tt moves little with vcm. It reads -47.1, -47.8, -48.0, -48.1 and
+-48.2 dB at vcm of 0.75, 0.8, 0.85, 0.9 and 0.95 V (run R8).
 
 5. Headroom of the level-shifted load
 =====================================
@@ -316,326 +227,151 @@ adopted sizing, and THD was not measured against vcm.
 ---------
 
 The input side of each transconductor drops Vsd1 + Vsd4, where
-Vsd1 = Vsg1 - Vgs3 and Vsd4 = Vsg4 - Vgs6. Four conditions bound the stack:
+Vsd1 = Vsg1 - Vgs3 and Vsd4 = Vsg4 - Vgs6. The walls of the stack and where
+each binds on the adopted sizing are listed below (run R1).
 
-- M1 and M2 saturated, Vsd1 >= Vdsat1 + 50 mV (tightest at fs_hot, 1.6 V,
-  code 0).
-- M4 and M5 saturated, Vsd4 >= Vdsat4 + 50 mV (tightest at fs_hot, 1.6 V,
-  code 0).
-- The cascode gate g4 = vdd - Vsd1 - Vsg4 above its sink's saturation
-  (tightest at sf_cold, 1.4 V, code 31).
-- The pair saturated, which needs the diode-side drain
-  vdd - Vsd1 - Vsd4 above vcm - Vgs9 + Vdsat9 (tightest at sf_cold, 1.4 V).
+=======================================  ==============================  =============
+Wall                                     Tightest case                   Least margin
+=======================================  ==============================  =============
+M1 and M2 saturated                      fs_hot, 70 C, code 0, 1.6 V     33 mV (M1)
+M4 and M5 saturated                      fs_hot, 70 C, code 0, 1.6 V     7 mV (M4)
+Output cascode M5 saturated              sf_cold, 0 C, code 31, 1.4 V    18 mV
+Pair saturated                           sf_cold, 0 C, code 31, 1.4 V    69 mV
+Sink under g4 saturated                  sf_cold, 0 C, code 31, 1.4 V    68 mV
+Tail DAC saturated                       fs_hot, 0 C, code 31, 1.4 V     68 mV
+Input share within 2 %                   fs_hot, 70 C, code 0, 1.6 V     1.94 %
+Copy within 2 %                          fs_hot, 70 C, code 0, 1.6 V     0.52 %
+=======================================  ==============================  =============
 
-Both Vsd1 and Vsd4 are a pfet gate drive less an nfet gate drive. Between
-fs_hot and sf_cold the pfet threshold moves by about 0.19 V and the follower's
-Vgs by about 0.12 V the other way, so each drop swings by about 0.3 V. Vsd1 runs from
-0.13 V at fs_hot to 0.46 V at sf_cold at code 11 (table of section 5.2),
-and the stack as a whole from 0.29 to 1.0 V. The followers' body effect also
-raises Vgs3 by about 40 mV as the supply goes from 1.4 to 1.6 V (ff_hot, run
-S1), which erodes the fs_hot wall at the top of the supply.
+Margins are Vds - Vdsat - 50 mV. Between fs_hot, 70 C and sf_cold, 0 C at
+code 31 the diode drop Vsd1 moves from 0.222 to 0.420 V and Vsd4 from 0.212
+to 0.461 V (run R6).
 
 5.2 Device table
 ----------------
 
-The operating point of gm3 in the filter at code 11, vcm = 0.85 V and each
-corner's own supply is given below (run S4). Voltages are in volts, and
-Vsg and Vsd are magnitudes.
+The operating point of gm3 in the filter at code 31 and each corner's own
+supply is given below (run R6). Voltages are in volts and margins in
+millivolts, and Vsg and Vsd are magnitudes. The follower columns give
+Vth - Vgs, which is positive in subthreshold.
 
-.. list-table::
-   :header-rows: 1
-   :widths: 12 8 8 8 8 8 8 8 8 8 8 8
+=========  ====  =====  =====  =====  =====  ==========  ==========  =====  ===========  =========
+Corner     Temp  Vsg1   Vsd1   Vsg4   Vsd4   XM3 below   XM6 below   Vgs9   Pair margin  M5 margin
+=========  ====  =====  =====  =====  =====  ==========  ==========  =====  ===========  =========
+tt         0     0.968  0.352  0.763  0.367  62          404         0.651  406          226
+tt         70    0.868  0.291  0.631  0.307  53          453         0.636  472          267
+ss_cold    0     0.975  0.365  0.792  0.386  62          391         0.671  293          117
+ss_cold    70    0.876  0.305  0.661  0.327  53          441         0.657  357          159
+ff_hot     0     0.961  0.339  0.728  0.356  62          424         0.630  512          333
+ff_hot     70    0.861  0.278  0.597  0.291  53          464         0.615  582          373
+sf_cold    0     0.984  0.420  0.789  0.461  62          409         0.625  119          73
+sf_cold    70    0.885  0.360  0.658  0.401  53          459         0.610  183          113
+fs_hot     0     0.951  0.283  0.731  0.272  62          399         0.676  697          380
+fs_hot     70    0.850  0.222  0.600  0.212  53          447         0.662  763          421
+=========  ====  =====  =====  =====  =====  ==========  ==========  =====  ===========  =========
 
-   * - Corner
-     - vdd
-     - Vth1
-     - Vsg1
-     - Vgs3
-     - Vsd1
-     - Vth4
-     - Vsg4
-     - Vgs6
-     - Vsd4
-     - Vgs9
-     - Vds9
-   * - tt
-     - 1.5
-     - 1.034
-     - 1.003
-     - 0.697
-     - 0.306
-     - 0.848
-     - 0.751
-     - 0.394
-     - 0.358
-     - 0.554
-     - 0.541
-   * - ss_cold
-     - 1.4
-     - 1.088
-     - 1.063
-     - 0.709
-     - 0.353
-     - 0.937
-     - 0.852
-     - 0.424
-     - 0.428
-     - 0.589
-     - 0.358
-   * - ff_hot
-     - 1.6
-     - 0.956
-     - 0.915
-     - 0.680
-     - 0.236
-     - 0.727
-     - 0.610
-     - 0.340
-     - 0.270
-     - 0.513
-     - 0.757
-   * - sf_cold
-     - 1.4
-     - 1.118
-     - 1.089
-     - 0.633
-     - 0.456
-     - 0.965
-     - 0.871
-     - 0.330
-     - 0.540
-     - 0.543
-     - 0.097
-   * - fs_hot
-     - 1.6
-     - 0.925
-     - 0.887
-     - 0.756
-     - 0.131
-     - 0.703
-     - 0.595
-     - 0.436
-     - 0.159
-     - 0.562
-     - 1.021
+The pair and M5 margins here are Vds - Vdsat without the 50 mV. XM3 sits 53
+to 63 mV and XM6 385 to 464 mV under its threshold at every corner, code
+and temperature of run R6. M1 and M4 sit within 10 mV of their thresholds
+at code 31 and further under at code 0.
 
-M1 and M4 sit just under their thresholds, in weak to moderate inversion.
-The saturation margins Vds - Vdsat of the same run at codes 0 and 31 are given
-below, in millivolts. M8 is the sink under g4 and M9 the diode-side pair
-device.
+The junction currents of M1, M2, M4 and M5 ([ibs] and [ibd]) stay small
+because each forward-biased source is an inner strip. The largest is 1.1 nA
+(M5 source, sf_cold, 70 C, code 31), 0.022 % of its 5.0 uA drain current.
+At 0 C no junction carries more than 0.03 nA (run R6). The copy at sf,
+1.4 V, 70 C, code 31 is within 0.09 % and the share within 0.7 % in the
+headroom bench (run R1).
 
-.. list-table::
-   :header-rows: 1
-   :widths: 16 12 12 12 12 12 12 12
+5.3 Vertical PNP
+----------------
 
-   * - Corner
-     - Code
-     - M1
-     - M2
-     - M4
-     - M5
-     - M8
-     - M9
-   * - tt
-     - 0 / 31
-     - 204 / 268
-     - 208 / 263
-     - 252 / 339
-     - 328 / 239
-     - 445 / 283
-     - 513 / 359
-   * - ss_cold
-     - 0 / 31
-     - 258 / 318
-     - 252 / 305
-     - 327 / 416
-     - 196 / 110
-     - 195 / 44
-     - 336 / 185
-   * - ff_hot
-     - 0 / 31
-     - 123 / 194
-     - 150 / 205
-     - 156 / 244
-     - 468 / 377
-     - 756 / 579
-     - 721 / 559
-   * - sf_cold
-     - 0 / 31
-     - 364 / 415
-     - 344 / 402
-     - 443 / 536
-     - 111 / 291
-     - 72 / -51
-     - 67 / -58
-   * - fs_hot
-     - 0 / 31
-     - 20 / 88
-     - 50 / 107
-     - 43 / 135
-     - 559 / 470
-     - 868 / 695
-     - 985 / 820
+Each forward-biased p+ source also forms a vertical PNP with its n-well as
+base and the substrate as collector, which the MOS model does not hold. Its
+collector current is estimated from the kit's vertical PNP cells, whose
+saturation current scales with emitter perimeter at about 5.3e-19 A/um
+near 27 C (1.5e-18 A for the 0.68 um cell and 7.1e-18 A for the 3.4 um
+cell). The source of M1 has 33 um of perimeter, so Is is about 1.8e-17 A
+at 27 C and about 4e-15 A at 70 C (band gap 1.125 eV). With Vsd1 = 0.36 V
+at sf_cold, 70 C, code 31 the collector current is about
+4e-15 A x exp(0.36 / 0.0296) = 0.8 nA. The source of M4 has 8.6 um and
+Vsd4 = 0.40 V, which gives about 0.8 nA as well. At 1.6 V the stack is
+about 35 mV taller and both rise to about 3 nA. Against the 5 uA drain
+current this is under 0.1 %, so the PNP is left out of the netlist.
 
-At sf_cold, code 31 the sink M8 and the pair are out of saturation and the
-follower current falls from 29 to 13 nA, so g4 no longer tracks d4. At
-fs_hot, code 0 M1 and M4 keep less than the 50 mV that the headroom row asks
-for.
-
-5.3 Headroom bench
+5.4 Headroom bench
 ------------------
 
-The headroom bench holds one transconductor under bench bias with the output
-held at vcm and sweeps the supply from 1.2 to 1.6 V. The lowest good supply
-per code (run S1) is given below, together with the condition that fails. A
-value of 1.61 V means that no supply up to 1.6 V is good.
+The headroom bench biases one transconductor from the project's own
+bias_gen and trim_dac (10 uA reference, trim pins through 1 kOhm) and sweeps
+the supply from 1.2 to 1.6 V at codes 0 and 31, with the inputs and output
+held at vcm. The figures per corner are given below (run R1). Each is the
+worse of 0 and 70 C, and the margins are the least over 1.4 to 1.6 V and
+both codes.
 
-.. list-table::
-   :header-rows: 1
-   :widths: 14 14 14 58
+=========  ==========  ==============  ============  ==================  ================
+Corner     vdd_min_v   pfet_margin_mv  m4_margin_mv  follower_margin_mv  Stacked rival
+=========  ==========  ==============  ============  ==================  ================
+tt         1.35        64.9            95.2          52.9                no good supply
+ss_cold    1.35        64.4            99.6          52.6                no good supply
+ff_hot     1.35        65.0            89.8          53.2                no good supply
+sf_cold    1.39        17.6            181.9         53.1                no good supply
+fs_hot     1.30        6.6             6.6           52.7                no good supply
+=========  ==========  ==============  ============  ==================  ================
 
-   * - Corner
-     - Code 0 (V)
-     - Code 31 (V)
-     - Limiting condition
-   * - tt
-     - 1.25
-     - 1.33
-     - met, share 1.016 at code 0, 1.6 V
-   * - ss_cold
-     - 1.32
-     - 1.40
-     - met, g4 margin 52 mV at code 31, 1.4 V
-   * - ff_hot
-     - 1.61
-     - 1.30
-     - share 1.023 at code 0, 1.6 V
-   * - sf_cold
-     - 1.49
-     - 1.56
-     - code 31, 1.4 V: g4 margin -52 mV, pair margin -107 mV, share 0.803.
-       Code 0, 1.4 V: share 0.964
-   * - fs_hot
-     - 1.61
-     - 1.22
-     - code 0, 1.6 V: M1 margin -30 mV, M4 margin -12 mV, share 1.035
+The stacked-diode rival, with the same pair and pfet sizes, finds no good
+supply up to 1.6 V at any corner.
 
-The bench also prints the least margin of M1, M2, M4 and M5, and of M4
-alone, over 1.4 to 1.6 V at both codes, which the project's rows
-pfet_saturation and cascode_diode_saturation judge. The values (run S1) are
-given below, in millivolts.
-
-.. list-table::
-   :header-rows: 1
-   :widths: 20 20 20 40
-
-   * - Corner
-     - pfet_margin_mv
-     - m4_margin_mv
-     - Least device
-   * - tt
-     - 81.1
-     - 184.9
-     - M5, code 31
-   * - ss_cold
-     - 61.5
-     - 236.2
-     - M5, code 31, 1.4 V
-   * - ff_hot
-     - 72.7
-     - 101.5
-     - M1, code 0, 1.6 V
-   * - sf_cold
-     - -12.5
-     - 356.5
-     - M5, code 31, 1.4 V
-   * - fs_hot
-     - -30.1
-     - -11.8
-     - M1, code 0, 1.6 V
-
-At sf_cold the output-side cascode M5 loses saturation too, because its drain
-is held at vcm while its source sits 0.48 V under the 1.4 V supply at
-code 31.
-
-The share is the diode-side current over half the tail. It follows the
-difference between the diode-side drain d4 and the held output, through the
-pair's output conductance, at about 6 % per volt. d4 sits high at fs and ff
-and low at sf, so the share rule fails at three corners for the same reason
-as the saturation walls.
-
-5.4 Sizings tried
+5.5 Sizings tried
 -----------------
 
-Every sizing tried is listed below with the headroom figure at tt, ss_cold,
-ff_hot, sf_cold and fs_hot in that order. Attempts 1 to 4 were run in
-earlier sessions whose logs were not kept, and attempt 5 was run on
-2026-12-25 in a scratch copy. All are schematic runs.
+Every sizing tried on this load is listed below with vdd_min_v at tt,
+ss_cold, ff_hot, sf_cold and fs_hot in that order, the worse of 0 and 70 C.
+All share the finger plan of section 1 and the 7/8 pair. The runs are the
+headroom bench as in R1 on the sizing named.
 
-.. list-table::
-   :header-rows: 1
-   :widths: 8 42 22 28
+=====  ===============================================  ============================  ======================================
+No.    Sizing                                           vdd_min_v (V)                 Outcome
+=====  ===============================================  ============================  ======================================
+1      Iu 0.333 uA (30 reference units), K 10,          1.32 1.61 1.32 1.36 1.61      tail DAC 10 to 20 mV under saturation
+       vcm 0.80                                                                       at code 31, 1.4 V (ss_cold, fs_hot)
+2      Iu 0.25 uA (40 units), K 10, vcm 0.80            1.30 1.30 (not run) 1.34      share 1.020 at fs_hot, 70 C, code 0,
+                                                        1.61                          1.6 V
+2a     as 2 with vcm 0.83                               1.33 1.33 (not run) 1.37      the same share wall
+                                                        1.61
+2b     as 2 with vcm 0.86                               1.35 1.36 (not run) 1.40      met, 8 mV of M5 margin at sf_cold
+                                                        1.31
+3      as 2 with vcm 0.85, adopted                      1.35 1.35 1.35 1.39 1.30      met at every corner (section 5.4)
+=====  ===============================================  ============================  ======================================
 
-   * - No.
-     - Sizing
-     - vdd_min_v (V)
-     - Outcome
-   * - 1
-     - M1 4/0.25, M4 8/0.18, M3 0.42/2, M6 20/0.15
-     - 1.32 1.42 1.61 1.57 1.61
-     - first cut
-   * - 2
-     - M1 16/0.25, M4 24/0.18, M3 5/0.5, M6 40/0.15
-     - 1.30 1.38 1.61 1.52 1.61
-     - Vsd1 spreads from 0.05 to 0.47 V against a window of 0.13 to 0.44 V
-   * - 3
-     - M1 8/0.25, M4 16/0.18, M3 1.5/0.5, M6 40/0.15
-     - 1.30 1.39 1.61 1.54 1.61
-     - as attempt 2
-   * - 4
-     - M1 32/1, M4 16/0.18, M3 0.42/8, M6 40/0.15, XC1 0.72 pF
-     - 1.33 1.40 1.61 1.56 1.61
-     - adopted, mirror copy sigma 2.2 % (section 7)
-   * - 4a
-     - attempt 4 with M4 48/0.18, M3 0.42/16, M6 2/0.5
-     - not recorded
-     - THD -34.5 dB at fs_hot, M4 in triode
-   * - 4b
-     - attempt 4 with M4 48/0.18, M6 8/0.15, XC2 13.7 x 13.7
-     - tt fails, share 1.024 at code 0, 1.6 V
-     - sf_cold trims (code 31 at 2.45 MHz) but THD -35.5 dB there
-   * - 4c
-     - attempt 4 with the pair 5.25/3
-     - share unchanged
-     - transconductance peaking 4.9 dB, rejected
-   * - 5
-     - attempt 4 with the pair 7/4 and C2 retuned to 1.64 pF
-     - 1.33 1.40 1.30 1.52 1.61
-     - ff_hot met and offset sigma 3.6 mV, but mirror_stability reads 13.2
-       to 19.3 dB at every corner, rejected. The source of the peak was not
-       isolated.
-
-No sizing closes the window between the fs_hot and sf_cold walls, because a
-shift that saves M1 and M4 at fs_hot puts the stack above 1.4 V at sf_cold.
-The headroom row and the sf_cold rows stay open with the figures of run S1.
-A follower whose shift tracks the pfet threshold would remove the spread, but
-the nfet followers are part of the plan.
+Sizing 1 also missed the range with the first cut's capacitors (code 31 at
+ss_cold, 70 C, 1.933 MHz). The capacitor level and ratio were then trimmed
+in four steps against ff_hot and ss_cold (range bench) and a magnitude fit
+at tt (section 6) before sizing 3.
 
 6. Pole quality factor
 ======================
 
-With C1/C2 = 2 the first AC run at tt gave Q = 0.82 (ac and stability
-benches in an earlier session, schematic, logs not kept). The transconductors'
-excess phase at 2 MHz is -6.4 degrees at code 0 and -2.2 degrees at code 31,
-and their transconductance falls by 3 dB at 13 and 40 MHz, which the mirror
-sets. C1/C2 was raised to 8/3, which gives Q = 0.703 at tt (run S1).
+C1/C2 = 27/9 was set from a least-squares fit of ``|H(lp)|^2`` to a
+second-order magnitude over 0.1 to 1.5 times the -3 dB frequency, at tt and
+codes 7 to 9. The fit reads Q = 0.703 (f0 1.97 MHz at code 8). It returns
+0.707, 0.8 and 0.6 exactly on ideal biquads of those Q. The fit is a design
+script outside the sign-off benches, and the q figure of the ac bench,
+which reads Q where lp lags 90 degrees, gives 0.81 at tt on the same
+circuit (run R3). The ratio sits above the ideal 2 because the pair's gate
+capacitance adds to both nodes and the transconductors' excess phase
+raises Q.
 
-7. Design failures
+7. Bias generator and output buffer
+===================================
+
+The bias generator is unchanged. Its 40 reference units set Iu = 0.25 uA,
+and four units feed the series-parallel divider that gives the follower
+sinks 31 nA. The buffer's 56 sink units carry 14 uA.
+
+8. Design failures
 ==================
 
-Each failure met so far is listed with its cause and fix. The before and
-after figures of the first three rows come from earlier sessions' schematic
-runs, whose logs were not kept.
+Each failure met so far is listed with its cause and fix.
 
 .. list-table::
    :header-rows: 1
@@ -644,48 +380,63 @@ runs, whose logs were not kept.
    * - Failure
      - Cause
      - Fix
-   * - Passband gain spread of about 1.5 dB and THD down to -30 dB over
-       mismatch
-     - The 8/0.25 mirror pfets copied with 9.9 % sigma. The error unbalances
-       the pair, so Gm is about gm (1 + e/2), and the offset raises the second
-       harmonic.
-     - Mirror pfets 32/1 with a 0.72 pF bypass, copy sigma 2.2 %. The gain
-       sigma fell from 0.61 to 0.17 dB.
-   * - Q of 0.82 at tt
-     - excess phase of the transconductors (section 6)
-     - C1/C2 = 8/3
-   * - Code 31 at ss_cold, 70 C with 2 % of range margin
-     - Iu of 0.233 uA
-     - 40 reference units in place of 43, Iu = 0.25 uA
-   * - False operating point of the output buffer
-     - The kit's pw2dn diode on the buffer's output breaks the current
-       balance at that node in ngspice's operating point, by up to 1 uA.
-     - The diode was removed from the netlist, and its 25 fF is left out.
-   * - Trim search and range bench lost their vectors between codes
-     - Each new analysis makes a new current plot, so vectors of the previous
-       plot were out of reach.
+   * - With the kit's pw2dn cell on the pair's tail, the operating point put
+       the tail 60 mV above vdd with the pair off and 16 uA flowing from
+       nowhere into the held output.
+     - The kit's diode cells have a series resistance of 900e-12 ohm per
+       um^2 of area, a few picohm at these areas. A node on the anode then
+       carries floating-point errors of tens of microamps, and a dc sweep of
+       the cell alone reads its current in steps of 7.6 uA.
+     - The two p-well to deep n-well junctions, whose anodes are signal
+       nodes, are held as capacitors at their reverse bias. The n-well
+       diodes keep the kit cell, because their anodes are on vss.
+   * - The buffer's pw2dn diode, left out of the first cut, was said to
+       break current balance at out by up to 1 uA.
+     - Either the cause above, or anode and cathode swapped. Swapped, the
+       diode conducts 1.1 uA at 1.5 V and 0 C and 0.16 mA at 70 C. The
+       first cut's netlist line was not kept, so which one it was is not
+       known.
+     - The junction is held as 27 fF from out to vdd.
+   * - ngspice stopped with "unknown subckt" on the n-well diodes.
+     - The kit's combined models, which the sign-off loads, have no ps2nw
+       cell. The same junction is the parasitic pd2nw cell there, and the
+       cells take area and perim, not pj.
+     - The wells use the pd2nw cell with area and perim.
+   * - Tail DAC out of saturation at code 31 and 1.4 V (sizing 1).
+     - An Iu of 0.333 uA put 13 uA into the tail at code 31, so the 7/8
+       pair's Vgs left the DAC too little drain voltage.
+     - Iu of 0.25 uA with smaller C1 and C2 for the same range.
+   * - Input share 1.020 at fs_hot, 70 C, code 0, 1.6 V (sizing 2).
+     - d4 sits 0.5 V above the held output there, and the pair's output
+       conductance (gds/Id of 0.08 per volt at code 0) turns that into a
+       2 % current difference.
+     - vcm raised to 0.85 V, inside the window of section 4.
+   * - The first cut could not trim at sf_cold, and missed the M1 and M4
+       margins at fs_hot.
+     - The stack spread by about 0.4 V per stage between fs_hot and
+       sf_cold, mostly through the weakly inverted pfets' temperature
+       coefficient.
+     - Wells on d1 and d4, the 7/8 pair and a subthreshold XM3 (section 5).
+   * - Passband gain spread and THD over mismatch with 8/0.25 mirror pfets.
+     - The copy error unbalances the pair.
+     - Mirror pfets 32/1 with a bypass capacitor.
+   * - Trim search and range bench lost their vectors between codes.
+     - Each new analysis makes a new current plot, so vectors of the
+       previous plot were out of reach.
      - The vectors kept across runs live in the const plot, and the deck
        returns with ``setplot $curplot``.
-   * - Supply bench printed extra figures
+   * - Supply bench printed extra figures.
      - ``meas`` printed intermediate results under names that the sign-off
        judged.
      - The mean current is a time-weighted mean on a linearized grid.
-   * - Measurement script could not be included with ``source``
+   * - Measurement script could not be included with ``source``.
      - ``source`` of a control script loads a new circuit.
      - The measurements are included as ``.control`` blocks.
-   * - Device-table bench stopped with "no such device or model name"
+   * - Device-table bench stopped with "no such device or model name".
      - ngspice does not expand a variable inside an @ vector name, so a loop
        over devices built the path ``@m.xdut.xgm3.``.
      - The path is built as a string with ``set`` and then read through the
        variable.
-   * - Trim search at sf_cold with vcm = 1.0 V settles on code 29, whose
-       cutoff is 0.14 MHz (run S5)
-     - The cutoff collapses at both ends of the code range, so it rises from
-       code 0 to code 31 and the search's rise check passes.
-     - none yet. The rows fail that cutoff, so nothing is passed by it.
-   * - Sink under g4 and the pair out of saturation at sf_cold, code 31
-     - the headroom wall of section 5
-     - none found, the row is open
-   * - M1 and M4 margins under 50 mV at fs_hot, code 0, 1.6 V
-     - the headroom wall of section 5
-     - none found, the row is open
+   * - Trim search settled on a code whose cutoff had collapsed.
+     - The search checked only that the cutoff rises from code 0 to code 31.
+     - none yet in the search. The cutoff rows fail such a code.
