@@ -96,12 +96,14 @@ R5     ``signoff sim signoff/duntra.toml supply --corner tt``, same for noise   
 R6     ``signoff sim signoff/duntra.toml device_table --corner C --at temp=0,70``          all five
 R7     ``signoff sim signoff/duntra.toml headroom --corner C``
        ``--at vcm=0.80,0.82,0.83,0.84,0.85,0.86,0.87,0.88 --at temp=0,70``                 all five
-R8     ``signoff sim signoff/duntra.toml thd --corner tt --samples 0``
-       ``--at vcm_level=0.75,0.8,0.85,0.9,0.95``                                           tt
+R8     ``signoff sim signoff/duntra.toml thd --corner C --samples 0``
+       ``--at vcm_level=0.75,0.8,0.85,0.9,0.95``, and 0.8,0.85,0.9                         tt, sf_cold,
+       on sf_cold and fs_hot                                                               fs_hot
 R9     ``signoff sim signoff/duntra.toml ac --corner fs_hot --samples 0``
        ``--at vdd=1.4 --at temp=0 --at vcm_level=0.8,0.85,0.9``, and the same
        on sf_cold with ``--at vdd=1.6 --at temp=70``                                       fs, sf
 R10    ``signoff sim signoff/duntra.toml code_sweep --corner tt --at temp=0,27,70``        tt
+R11    ``signoff sim signoff/duntra.toml startup --corner C``                              all five
 =====  ==================================================================================  ==========================
 
 3. Trim range
@@ -184,7 +186,8 @@ Over the 10 mismatch samples at tt the passband gain stays within -0.53 to
 0.00 dB and the trimmed cutoff within 1.982 to 2.030 MHz (run R3). THD at
 the trimmed code is -48.0, -48.2, -47.6, -46.2 and -50.6 dB at tt, ss_cold,
 ff_hot, sf_cold and fs_hot (run R4). At tt the output noise is 141 uVrms and
-the supply current 44.9 uA at code 9 (run R5).
+the supply current 44.9 uA at code 9 (run R5). The filter settles within
+18 to 36 us of the supply ramp at every corner (run R11).
 
 4. Common-mode level
 ====================
@@ -217,8 +220,16 @@ the cutoff is 2.012 to 2.018 MHz at code 7, and at sf, 1.6 V, 70 C it is
 1.989 to 1.994 MHz at code 12, with gain within -0.29 to -0.30 dB and no
 peaking over 0.0015 dB.
 
-THD at tt moves little with vcm. It reads -47.1, -47.8, -48.0, -48.1 and
--48.2 dB at vcm of 0.75, 0.8, 0.85, 0.9 and 0.95 V (run R8).
+THD against vcm is given below (run R8). It moves by about 1 dB over the
+levels measured, and at sf_cold it is lowest at 0.85 V.
+
+=========  =========  =========  =========  =========  =========
+Corner     0.75 V     0.80 V     0.85 V     0.90 V     0.95 V
+=========  =========  =========  =========  =========  =========
+tt         -47.1 dB   -47.8 dB   -48.0 dB   -48.1 dB   -48.2 dB
+sf_cold               -45.9 dB   -46.2 dB   -45.1 dB
+fs_hot                -50.0 dB   -50.6 dB   -50.9 dB
+=========  =========  =========  =========  =========  =========
 
 5. Headroom of the level-shifted load
 =====================================
@@ -318,8 +329,10 @@ sf_cold    1.39        17.6            181.9         53.1                no good
 fs_hot     1.30        6.6             6.6           52.7                no good supply
 =========  ==========  ==============  ============  ==================  ================
 
-The stacked-diode rival, with the same pair and pfet sizes, finds no good
-supply up to 1.6 V at any corner.
+The project's rows on these margins are judged at each corner's own
+temperature, where tt reads 81.4 mV of pfet margin and 58.6 mV of follower
+margin. The stacked-diode rival, with the same pair and pfet sizes, finds no
+good supply up to 1.6 V at any corner.
 
 5.5 Sizings tried
 -----------------
