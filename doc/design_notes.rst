@@ -59,9 +59,9 @@ XM7, XM8   nfet_01v8        0.5/8        1    one each
 The transconductor netlist carries the junctions and wire loads below, in
 blocks apart from the core. The n-well diodes use the kit's parasitic pd2nw
 cell, whose parameters are those of the n-well to substrate junction. The
-kit's diode cells have a series resistance of 900e-12 ohm per um^2 of area,
-which is harmless with the anode on vss but voids the operating point with
-the anode on a signal node (section 8). The two p-well to deep n-well
+kit's diode cells have a series resistance of 900e-12 ohm divided by the
+area in um^2, which is harmless with the anode on vss but voids the
+operating point with the anode on a signal node (section 8). The two p-well to deep n-well
 junctions are therefore held as their capacitance at the reverse bias of
 normal operation.
 
@@ -396,8 +396,8 @@ Each failure met so far is listed with its cause and fix.
    * - With the kit's pw2dn cell on the pair's tail, the operating point put
        the tail 60 mV above vdd with the pair off and 16 uA flowing from
        nowhere into the held output.
-     - The kit's diode cells have a series resistance of 900e-12 ohm per
-       um^2 of area, a few picohm at these areas. A node on the anode then
+     - The kit's diode cells have a series resistance of 900e-12 ohm
+       divided by the area in um^2, a few picohm at these areas. A node on the anode then
        carries floating-point errors of tens of microamps, and a dc sweep of
        the cell alone reads its current in steps of 7.6 uA.
      - The two p-well to deep n-well junctions, whose anodes are signal
