@@ -104,6 +104,8 @@ R9     ``signoff sim signoff/duntra.toml ac --corner fs_hot --samples 0``
        on sf_cold with ``--at vdd=1.6 --at temp=70``                                       fs, sf
 R10    ``signoff sim signoff/duntra.toml code_sweep --corner tt --at temp=0,27,70``        tt
 R11    ``signoff sim signoff/duntra.toml startup --corner C``                              all five
+R12    R1 on sizing 1 of section 5.5                                                       all five
+R13    ``signoff sim signoff/duntra.toml thd offset --corner tt``, with mismatch samples   tt
 =====  ==================================================================================  ==========================
 
 3. Trim range
@@ -183,7 +185,9 @@ fs_hot     12    2.000      -0.29 dB  0.0014 dB   25.3 dB      0.807
 =========  ====  =========  ========  ==========  ===========  =====
 
 Over the 10 mismatch samples at tt the passband gain stays within -0.53 to
-0.00 dB and the trimmed cutoff within 1.982 to 2.030 MHz (run R3). THD at
+0.00 dB and the trimmed cutoff within 1.982 to 2.030 MHz (run R3). THD over
+the same samples is -46.1 to -49.1 dB, and the output offset sigma over 30
+samples is 3.76 mV (run R13). THD at
 the trimmed code is -48.0, -48.2, -47.6, -46.2 and -50.6 dB at tt, ss_cold,
 ff_hot, sf_cold and fs_hot (run R4). At tt the output noise is 141 uVrms and
 the supply current 44.9 uA at code 9 (run R5). The filter settles within
@@ -339,22 +343,22 @@ good supply up to 1.6 V at any corner.
 
 Every sizing tried on this load is listed below with vdd_min_v at tt,
 ss_cold, ff_hot, sf_cold and fs_hot in that order, the worse of 0 and 70 C.
-All share the finger plan of section 1 and the 7/8 pair. The runs are the
-headroom bench as in R1 on the sizing named.
+All share the finger plan of section 1 and the 7/8 pair. Sizing 1 was run
+as R1 on its own netlist (run R12). The capacitors do not enter the
+headroom bench, so sizings 2 to 2b are the columns of run R7 at their vcm,
+and sizing 3 is run R1.
 
-=====  ===============================================  ============================  ======================================
-No.    Sizing                                           vdd_min_v (V)                 Outcome
-=====  ===============================================  ============================  ======================================
-1      Iu 0.333 uA (30 reference units), K 10,          1.32 1.61 1.32 1.36 1.61      tail DAC 10 to 20 mV under saturation
-       vcm 0.80                                                                       at code 31, 1.4 V (ss_cold, fs_hot)
-2      Iu 0.25 uA (40 units), K 10, vcm 0.80            1.30 1.30 (not run) 1.34      share 1.020 at fs_hot, 70 C, code 0,
-                                                        1.61                          1.6 V
-2a     as 2 with vcm 0.83                               1.33 1.33 (not run) 1.37      the same share wall
-                                                        1.61
-2b     as 2 with vcm 0.86                               1.35 1.36 (not run) 1.40      met, 8 mV of M5 margin at sf_cold
-                                                        1.31
-3      as 2 with vcm 0.85, adopted                      1.35 1.35 1.35 1.39 1.30      met at every corner (section 5.4)
-=====  ===============================================  ============================  ======================================
+=====  ==========================================  ========================  ======================================
+No.    Sizing                                      vdd_min_v (V)             Outcome
+=====  ==========================================  ========================  ======================================
+1      Iu 0.333 uA (30 reference units), K 10,     1.32 1.61 1.32 1.36 1.61  tail DAC 10 to 20 mV under saturation
+       vcm 0.80                                                              at code 31, 1.4 V (ss_cold, fs_hot)
+2      Iu 0.25 uA (40 units), K 10, vcm 0.80       1.30 1.30 1.30 1.34 1.61  share 1.020 at fs_hot, 70 C, code 0,
+                                                                             1.6 V
+2a     as 2 with vcm 0.83                          1.33 1.33 1.33 1.37 1.61  the same share wall
+2b     as 2 with vcm 0.86                          1.35 1.36 1.35 1.40 1.31  met, 8 mV of M5 margin at sf_cold
+3      as 2 with vcm 0.85, adopted                 1.35 1.35 1.35 1.39 1.30  met at every corner (section 5.4)
+=====  ==========================================  ========================  ======================================
 
 Sizing 1 also missed the range with the first cut's capacitors (code 31 at
 ss_cold, 70 C, 1.933 MHz). The capacitor level and ratio were then trimmed
