@@ -105,7 +105,7 @@ R9     ``signoff sim signoff/duntra.toml ac --corner fs_hot --samples 0``
 R10    ``signoff sim signoff/duntra.toml code_sweep --corner tt --at temp=0,27,70``        tt
 R11    ``signoff sim signoff/duntra.toml startup --corner C``                              all five
 R12    R1 on sizing 1 of section 5.5                                                       all five
-R13    ``signoff sim signoff/duntra.toml thd offset --corner tt``, with mismatch samples   tt
+R13    ``signoff sim signoff/duntra.toml thd --corner tt``, same for offset                tt, samples
 =====  ==================================================================================  ==========================
 
 3. Trim range
