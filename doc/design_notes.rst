@@ -106,6 +106,8 @@ R10    ``signoff sim signoff/duntra.toml code_sweep --corner tt --at temp=0,27,7
 R11    ``signoff sim signoff/duntra.toml startup --corner C``                              all five
 R12    R1 on sizing 1 of section 5.5                                                       all five
 R13    ``signoff sim signoff/duntra.toml thd --corner tt``, same for offset                tt, samples
+R14    ``signoff sim signoff/duntra.toml ac --corner C --samples 0``                       all five
+       ``--at vcm_level=0.75,0.8,0.85,0.9,0.95``                                         
 =====  ==================================================================================  ==========================
 
 3. Trim range
@@ -216,7 +218,10 @@ fs_hot     1.61    1.61    1.61    1.29    1.30    1.31    1.32    1.33
 =========  ======  ======  ======  ======  ======  ======  ======  ======
 
 The window is 0.84 to 0.86 V at the locked corners, so vcm = 0.85 V has
-10 mV of room on either side. The fs entries at 0 C and the sf entries at
+10 mV of room on either side. The filter's own rows are far less sensitive.
+From vcm = 0.75 to 0.95 V the trim search settles at every corner with a
+cutoff of 1.964 to 2.034 MHz and a passband gain of -0.29 to -0.41 dB
+(run R14), the lowest gain being sf_cold at 0.95 V. The fs entries at 0 C and the sf entries at
 70 C are those of the process crossings (fs, 0 C and sf, 70 C), since the
 bench sweeps the supply itself. In the filter at those crossings the trim
 search still settles for vcm from 0.8 to 0.9 V (run R9). At fs, 1.4 V, 0 C
