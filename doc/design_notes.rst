@@ -375,7 +375,9 @@ at tt (section 6) before sizing 3.
 
 C1/C2 = 27/9 was set from a least-squares fit of ``|H(lp)|^2`` to a
 second-order magnitude over 0.1 to 1.5 times the -3 dB frequency, at tt and
-codes 7 to 9. The fit reads Q = 0.703 (f0 1.97 MHz at code 8). It returns
+codes 7 to 9. The fit reads Q = 0.703 (f0 1.97 MHz at code 8). At the trimmed code of
+each other corner it reads 0.687 (ss_cold), 0.723 (ff_hot), 0.707 (sf_cold)
+and 0.700 (fs_hot). It returns
 0.707, 0.8 and 0.6 exactly on ideal biquads of those Q. The fit is a design
 script outside the sign-off benches, and the q figure of the ac bench,
 which reads Q where lp lags 90 degrees, gives 0.81 at tt on the same
