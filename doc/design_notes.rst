@@ -108,6 +108,7 @@ R12    R1 on sizing 1 of section 5.5                                            
 R13    ``signoff sim signoff/duntra.toml thd --corner tt``, same for offset                tt, samples
 R14    ``signoff sim signoff/duntra.toml ac --corner C --samples 0``                       all five
        ``--at vcm_level=0.75,0.8,0.85,0.9,0.95``                                         
+R15    ``signoff sim signoff/duntra.toml stability --corner tt``                           tt
 =====  ==================================================================================  ==========================
 
 3. Trim range
@@ -375,15 +376,15 @@ at tt (section 6) before sizing 3.
 
 C1/C2 = 27/9 was set from a least-squares fit of ``|H(lp)|^2`` to a
 second-order magnitude over 0.1 to 1.5 times the -3 dB frequency, at tt and
-codes 7 to 9. The fit reads Q = 0.703 (f0 1.97 MHz at code 8). At the trimmed code of
-each other corner it reads 0.687 (ss_cold), 0.723 (ff_hot), 0.707 (sf_cold)
-and 0.700 (fs_hot). It returns
-0.707, 0.8 and 0.6 exactly on ideal biquads of those Q. The fit is a design
-script outside the sign-off benches, and the q figure of the ac bench,
-which reads Q where lp lags 90 degrees, gives 0.81 at tt on the same
-circuit (run R3). The ratio sits above the ideal 2 because the pair's gate
-capacitance adds to both nodes and the transconductors' excess phase
-raises Q.
+codes 7 to 9. The fit reads Q = 0.703 there (f0 1.97 MHz at code 8). At the
+trimmed code of each other corner it reads 0.687 (ss_cold), 0.723
+(ff_hot), 0.707 (sf_cold) and 0.700 (fs_hot). It returns 0.707, 0.8 and 0.6
+exactly on ideal biquads of those Q. The fit is a design script outside the
+sign-off benches. The q figure of the ac bench, which reads Q where lp lags
+90 degrees, gives 0.81 at tt on the same circuit (run R3). The ratio sits
+above the ideal 2 because the transconductors' excess phase raises Q. The
+old stability bench reads an excess phase of -11 degrees at code 0 and
+-4.5 degrees at code 31 at 2 MHz (run R15).
 
 7. Bias generator and output buffer
 ===================================
