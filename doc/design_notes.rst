@@ -383,8 +383,9 @@ exactly on ideal biquads of those Q. The fit is a design script outside the
 sign-off benches. The q figure of the ac bench, which reads Q where lp lags
 90 degrees, gives 0.81 at tt on the same circuit (run R3). The ratio sits
 above the ideal 2 because the transconductors' excess phase raises Q. The
-old stability bench reads an excess phase of -11 degrees at code 0 and
--4.5 degrees at code 31 at 2 MHz (run R15).
+stability bench, with its own tail currents of 2.8 and 9.9 uA, reads an
+excess phase at 2 MHz of -11 degrees at the low current and -4.5 degrees
+at the high one (run R15).
 
 7. Bias generator and output buffer
 ===================================
