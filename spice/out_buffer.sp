@@ -82,10 +82,10 @@ XSINK56  out     nref    vss     vss     sky130_fd_pr__nfet_01v8      w=4    l=4
 * ----------------------------------------------------------------------------
 * The p-well sits on out and the deep n-well on vdd (64 um^2 and 32 um), so
 * the junction is reverse biased by vdd - out. The kit's pw2dn cell cannot be
-* used with its anode off ground, because its series resistance of
-* 900e-12 ohm over the area in um^2 swamps the node and the operating point
-* then misses current balance by microamps. The junction is held as its capacitance at
-* 1.05 V reverse bias.
+* used with its anode off ground, because its series resistance of 900e-12
+* ohm over the area in um^2 swamps the node, and the operating point then
+* misses current balance by microamps. The junction is held as its
+* capacitance at 1.05 V reverse bias.
 
 CPW      out     vdd     27f
 
