@@ -37,7 +37,8 @@ XC2  d4   g4   sky130_fd_pr__cap_mim_m3_1 w=7.9  l=7.9
 * ----------------------------------------------------------------------------
 * Area in um^2 and perimeter in um from the planned wells, 49 fF on d1 and
 * 16 fF on d4 at zero bias. Magic extracts none of these junctions.
-* The kit's n-well to substrate diode is its parasitic pd2nw cell.
+* The kit's n-well to substrate diode is its parasitic pd2nw cell. Both
+* anodes must stay on vss at ground, for the reason given below.
 
 XDW1  vss  d1   sky130_fd_pr__model__parasitic__diode_pd2nw  area=180  perim=56
 XDW4  vss  d4   sky130_fd_pr__model__parasitic__diode_pd2nw  area=32   perim=23
