@@ -45,8 +45,9 @@ XDW4  vss  d4   sky130_fd_pr__model__parasitic__diode_pd2nw  area=32   perim=23
 
 * The kit's diode cells give a series resistance of 900e-12 ohm divided by
 * the area in um^2, which ties a non-ground anode to about 1e11 S and voids
-* the operating point. The p-well to deep n-well junction (anode tail, cathode vdd, 228 um^2
-* and 62 um) is therefore held as its capacitance at 1.3 V reverse bias.
+* the operating point. The p-well to deep n-well junction (anode tail,
+* cathode vdd, 228 um^2 and 62 um) is therefore held as its capacitance at
+* 1.3 V reverse bias.
 
 CPW   tail vdd  76f
 
