@@ -61,20 +61,20 @@ blocks apart from the core. The n-well diodes use the kit's parasitic pd2nw
 cell, whose parameters are those of the n-well to substrate junction. The
 kit's diode cells have a series resistance of 900e-12 ohm divided by the
 area in um^2, which is harmless with the anode on vss but voids the
-operating point with the anode on a signal node (section 8). The two p-well to deep n-well
-junctions are therefore held as their capacitance at the reverse bias of
-normal operation.
+operating point with the anode on a signal node (section 8). The two p-well
+to deep n-well junctions are therefore held as their capacitance at the
+reverse bias of normal operation.
 
-===============================  ================  ==================  ==========
-Element                          Nodes             Geometry            At 0 V
-===============================  ================  ==================  ==========
-d1 well to substrate (XDW1)      vss to d1         180 um^2, 56 um     49 fF
-d4 well to substrate (XDW4)      vss to d4         32 um^2, 23 um      16 fF
-Pair p-well to deep n-well       tail to vdd       228 um^2, 62 um     76 fF at 1.3 V
-Buffer p-well to deep n-well     out to vdd        64 um^2, 32 um      27 fF at 1.05 V
-Wire-load estimates              d1, d4, d2, tail  3 fF each
-Wire-load estimates              g1, g4, out       2, 2 and 4 fF
-===============================  ================  ==================  ==========
+===============================  ================  ==================  ========================
+Element                          Nodes             Geometry            Capacitance
+===============================  ================  ==================  ========================
+d1 well to substrate (XDW1)      vss to d1         180 um^2, 56 um     49 fF at 0 V
+d4 well to substrate (XDW4)      vss to d4         32 um^2, 23 um      16 fF at 0 V
+Pair p-well to deep n-well       tail to vdd       228 um^2, 62 um     76 fF, fixed (1.3 V)
+Buffer p-well to deep n-well     out to vdd        64 um^2, 32 um      27 fF, fixed (1.05 V)
+Wire-load estimates              d1, d4, d2, tail                      3 fF each
+Wire-load estimates              g1, g4, out                           2, 2 and 4 fF
+===============================  ================  ==================  ========================
 
 2. Runs
 =======
