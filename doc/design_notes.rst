@@ -219,16 +219,17 @@ fs_hot     1.61    1.61    1.61    1.29    1.30    1.31    1.32    1.33
 =========  ======  ======  ======  ======  ======  ======  ======  ======
 
 The window is 0.84 to 0.86 V at the locked corners, so vcm = 0.85 V has
-10 mV of room on either side. The filter's own rows are far less sensitive.
-From vcm = 0.75 to 0.95 V the trim search settles at every corner with a
-cutoff of 1.964 to 2.034 MHz and a passband gain of -0.29 to -0.41 dB
-(run R14), the lowest gain being sf_cold at 0.95 V. The fs entries at 0 C and the sf entries at
-70 C are those of the process crossings (fs, 0 C and sf, 70 C), since the
-bench sweeps the supply itself. In the filter at those crossings the trim
-search still settles for vcm from 0.8 to 0.9 V (run R9). At fs, 1.4 V, 0 C
-the cutoff is 2.012 to 2.018 MHz at code 7, and at sf, 1.6 V, 70 C it is
-1.989 to 1.994 MHz at code 12, with gain within -0.29 to -0.30 dB and no
-peaking over 0.0015 dB.
+10 mV of room on either side. Since the bench sweeps the supply itself, the
+fs_hot entries at 0 C and the sf_cold entries at 70 C also cover the process
+crossings fs, 1.4 V, 0 C and sf, 1.6 V, 70 C.
+
+The filter's own rows are far less sensitive to vcm. From 0.75 to 0.95 V
+the trim search settles at every corner with a cutoff of 1.964 to
+2.034 MHz and a passband gain of -0.29 to -0.41 dB, the lowest gain being
+sf_cold at 0.95 V (run R14). At the crossings it settles for vcm from 0.8
+to 0.9 V (run R9). At fs, 1.4 V, 0 C the cutoff is 2.012 to 2.018 MHz at
+code 7, and at sf, 1.6 V, 70 C it is 1.989 to 1.994 MHz at code 12, with
+gain within -0.29 to -0.30 dB and no peaking over 0.0015 dB.
 
 THD against vcm is given below (run R8). It moves by about 1 dB over the
 levels measured, and at sf_cold it is lowest at 0.85 V.
