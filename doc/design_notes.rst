@@ -253,7 +253,7 @@ Vsd1 = Vsg1 - Vgs3 and Vsd4 = Vsg4 - Vgs6. The walls of the stack and where
 each binds on the adopted sizing are listed below (run R1).
 
 =======================================  ==============================  =============
-Wall                                     Tightest case                   Least margin
+Wall                                     Tightest case                   Worst figure
 =======================================  ==============================  =============
 M1 and M2 saturated                      fs_hot, 70 C, code 0, 1.6 V     33 mV (M1)
 M4 and M5 saturated                      fs_hot, 70 C, code 0, 1.6 V     7 mV (M4)
@@ -261,11 +261,11 @@ Output cascode M5 saturated              sf_cold, 0 C, code 31, 1.4 V    18 mV
 Pair saturated                           sf_cold, 0 C, code 31, 1.4 V    69 mV
 Sink under g4 saturated                  sf_cold, 0 C, code 31, 1.4 V    68 mV
 Tail DAC saturated                       fs_hot, 0 C, code 31, 1.4 V     68 mV
-Input share within 2 %                   fs_hot, 70 C, code 0, 1.6 V     1.94 %
-Copy within 2 %                          fs_hot, 70 C, code 0, 1.6 V     0.52 %
+Input share within 2 %                   fs_hot, 70 C, code 0, 1.6 V     1.94 % high
+Copy within 2 %                          fs_hot, 70 C, code 0, 1.6 V     0.52 % high
 =======================================  ==============================  =============
 
-Margins are Vds - Vdsat - 50 mV. Between fs_hot, 70 C and sf_cold, 0 C at
+Saturation figures are margins, Vds - Vdsat - 50 mV. Between fs_hot, 70 C and sf_cold, 0 C at
 code 31 the diode drop Vsd1 moves from 0.222 to 0.420 V and Vsd4 from 0.212
 to 0.461 V (run R6).
 
