@@ -2,11 +2,14 @@
 # Makefile  Duntra flow steps
 # ----------------------------------------------------------------------------
 
-SIGNOFF  ?= signoff
-CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
-CORNER   ?= tt
+SIGNOFF    ?= signoff
+CONFIGS    := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+CORNER     ?= tt
+PDK_ROOT   ?= /opt/pdk
+PYTHON_EXE ?= python3
+MAGICRC    := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: sim bench measure-test test clean
+.PHONY: sim bench measure-test test layout png wells clean
 
 # Trimmed AC response at one corner
 sim:
@@ -15,6 +18,25 @@ sim:
 # One bench at one corner, e.g. make bench BENCH=thd CORNER=ss_cold
 bench:
 	$(SIGNOFF) sim signoff/duntra.toml $(BENCH) --corner $(CORNER)
+
+# Transconductor layout, written by Magic in batch
+# Magic exits 0 after a script error, so its log and the GDS are checked.
+layout:
+	@mkdir -p build/gds
+	@rm -f build/gds/ota.gds
+	cd build/gds && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/ota.tcl \
+	  </dev/null >magic.log 2>&1
+	@if grep -q '^Error parsing' build/gds/magic.log || [ ! -s build/gds/ota.gds ]; then \
+	  cat build/gds/magic.log; echo "layout: Magic did not write build/gds/ota.gds"; exit 1; \
+	fi
+
+# Picture for the documents, committed with its generator
+png: layout
+	$(PYTHON_EXE) layout/picture.py build/gds/ota.gds doc/ota_layout.png
+
+# Well areas and perimeters for spice/ota_wells.sp
+wells: layout
+	$(PYTHON_EXE) layout/wells.py build/gds/ota.gds
 
 measure-test:
 	tclsh tests/run.tcl
