@@ -2,6 +2,8 @@
 * duntra.sp  Duntra 2 MHz gm-C low-pass filter, top level
 * ----------------------------------------------------------------------------
 
+.include ota_wells.sp
+
 .subckt duntra vdd vss in vcm out iref trim0 trim1 trim2 trim3 trim4
 
 * ----------------------------------------------------------------------------
@@ -17,10 +19,16 @@ xdac   vdd vss nref trim0 trim1 trim2 trim3 trim4
 * ----------------------------------------------------------------------------
 
 * gm1 and gm2 integrate onto int, gm3 and gm4 onto lp
-xgm1   vdd vss in   vcm  int  tail1 nbs                        ota
-xgm2   vdd vss vcm  lp   int  tail2 nbs                        ota
-xgm3   vdd vss int  vcm  lp   tail3 nbs                        ota
-xgm4   vdd vss vcm  lp   lp   tail4 nbs                        ota
+xgm1   vdd vss in   vcm  int  tail1 nbs gm1_d1 gm1_d4          ota
+xgm2   vdd vss vcm  lp   int  tail2 nbs gm2_d1 gm2_d4          ota
+xgm3   vdd vss int  vcm  lp   tail3 nbs gm3_d1 gm3_d4          ota
+xgm4   vdd vss vcm  lp   lp   tail4 nbs gm4_d1 gm4_d4          ota
+
+* Well junctions of each transconductor, which its extraction leaves out
+xwell1 vdd vss tail1 gm1_d1 gm1_d4                             ota_wells
+xwell2 vdd vss tail2 gm2_d1 gm2_d4                             ota_wells
+xwell3 vdd vss tail3 gm3_d1 gm3_d4                             ota_wells
+xwell4 vdd vss tail4 gm4_d1 gm4_d4                             ota_wells
 
 * C1/C2 = 8/3 from one 300 um^2 unit (0.6 pF). The ratio is above the
 * ideal 2 because the transconductors' excess phase raises Q.
