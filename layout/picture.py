@@ -3,12 +3,26 @@
 # ----------------------------------------------------------------------------
 
 import os
+import struct
 import sys
+import zlib
 
 import klayout.lay as lay
 
 WIDTH  = 900
 HEIGHT = 900
+
+
+# A text chunk after the header says where the picture comes from
+def stamp(path, text):
+    with open(path, "rb") as handle:
+        data = handle.read()
+    body = b"Comment\0" + text.encode("ascii")
+    chunk = struct.pack(">I", len(body)) + b"tEXt" + body
+    chunk += struct.pack(">I", zlib.crc32(b"tEXt" + body) & 0xFFFFFFFF)
+    header_end = 8 + 25
+    with open(path, "wb") as handle:
+        handle.write(data[:header_end] + chunk + data[header_end:])
 
 
 def main():
@@ -28,6 +42,7 @@ def main():
     view.max_hier()
     view.zoom_fit()
     view.save_image(target, WIDTH, HEIGHT)
+    stamp(target, f"Written by layout/picture.py from {source} (make png)")
 
 
 if __name__ == "__main__":
