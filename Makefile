@@ -6,6 +6,7 @@ SIGNOFF    ?= signoff
 CONFIGS    := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER     ?= tt
 PDK_ROOT   ?= /opt/pdk
+export PDK_ROOT
 PYTHON_EXE ?= python3
 MAGICRC    := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
