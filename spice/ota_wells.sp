@@ -4,7 +4,11 @@
 
 * Magic extracts these junctions only as linear well capacitance, so they sit
 * beside every ota instance. Areas (um^2) and perimeters (um) are those of the
-* drawn wells, as printed by layout/wells.py on build/gds/ota.gds.
+* drawn wells, as printed by make wells.
+*
+* Note that an extracted ota already holds the area part of each well as a
+* fixed capacitance (120 aF/um^2 in the kit's Magic rules), which these
+* diodes count a second time in an extracted run.
 
 .subckt ota_wells vdd vss tail d1 d4
 
