@@ -6,6 +6,7 @@ Short-circuit transconductance and level-shifter loops of the ota
 .include ../spice/bias_gen.sp
 .include ../spice/trim_dac.sp
 .include ../spice/ota.sp
+.include ../spice/ota_wells.sp
 
 .param code  = 0
 .param vcm   = 0.85
@@ -59,7 +60,8 @@ rinp   drive  inp    1k
 rinn   cm     inn    1k
 vout   out    0      {vcm}
 
-xdut   vdd 0 inp inn out tail nbs                             ota
+xdut   vdd 0 inp inn out tail nbs d1 d4                       ota
+xwells vdd 0 tail d1 d4                                      ota_wells
 
 * About 1 % of the 31 nA follower current, with a 10 ns edge
 ig1    0      xdut.g1  pwl(0 0 {tstep} 0 {tstep + 10n} {ig1})
