@@ -9,6 +9,7 @@ Phase margins of the level-shifter loops by double injection
 .include ota_probed.sp
 .include ../spice/bias_gen.sp
 .include ../spice/trim_dac.sp
+.include ../spice/ota_wells.sp
 
 .param code = 0
 .param vcm  = 0.85
@@ -64,7 +65,8 @@ vout   out    0      {vcm}
 
 * Each break has a series source from the follower side (g1, g4) to the
 * pfet gates (g1_load, g4_load) and a current source into the gates.
-xdut   vdd 0 inp inn out tail nbs g1 g1_load g4 g4_load       ota_probed
+xdut   vdd 0 inp inn out tail nbs d1 d4 g1 g1_load g4 g4_load ota_probed
+xwells vdd 0 tail d1 d4                                      ota_wells
 
 vbrk1  g1_load g1    dc 0 ac {vz1}
 ibrk1  0       g1_load dc 0 ac {iz1}

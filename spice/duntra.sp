@@ -30,9 +30,9 @@ xwell2 vdd vss tail2 gm2_d1 gm2_d4                             ota_wells
 xwell3 vdd vss tail3 gm3_d1 gm3_d4                             ota_wells
 xwell4 vdd vss tail4 gm4_d1 gm4_d4                             ota_wells
 
-* C1/C2 = 27/9 from one 63 um^2 unit (0.13 pF), set from the magnitude Q
-* at tt. The ratio is above the ideal 2 because the transconductors' excess
-* phase and gate capacitance raise Q.
+* C1/C2 = 28/9 from one 63 um^2 unit (0.13 pF), set from the magnitude Q
+* at tt with the transconductors extracted. The ratio is above the ideal 2
+* because their excess phase and gate capacitance raise Q.
 xc1_1   int  vss  sky130_fd_pr__cap_mim_m3_1  w=7.95  l=7.95
 xc1_2   int  vss  sky130_fd_pr__cap_mim_m3_1  w=7.95  l=7.95
 xc1_3   int  vss  sky130_fd_pr__cap_mim_m3_1  w=7.95  l=7.95
@@ -60,6 +60,7 @@ xc1_24  int  vss  sky130_fd_pr__cap_mim_m3_1  w=7.95  l=7.95
 xc1_25  int  vss  sky130_fd_pr__cap_mim_m3_1  w=7.95  l=7.95
 xc1_26  int  vss  sky130_fd_pr__cap_mim_m3_1  w=7.95  l=7.95
 xc1_27  int  vss  sky130_fd_pr__cap_mim_m3_1  w=7.95  l=7.95
+xc1_28  int  vss  sky130_fd_pr__cap_mim_m3_1  w=7.95  l=7.95
 xc2_1   lp   vss  sky130_fd_pr__cap_mim_m3_1  w=7.95  l=7.95
 xc2_2   lp   vss  sky130_fd_pr__cap_mim_m3_1  w=7.95  l=7.95
 xc2_3   lp   vss  sky130_fd_pr__cap_mim_m3_1  w=7.95  l=7.95
