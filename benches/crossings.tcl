@@ -61,8 +61,9 @@ if {[llength $corners] == 0} {
 # One run at a time on one core. signoff sim exits 1 when a row misses, so
 # its exit code is kept but only its row lines decide the verdict.
 file mkdir $logs
-set results {}
-set broken  0
+set results  {}
+set netlists {}
+set broken   0
 foreach corner $corners {
     set name [dict get $corner name]
     foreach {bench blocks} $benches {
@@ -81,6 +82,10 @@ foreach corner $corners {
                 regsub { \((at least|at most)[^)]*\)} $rest {} rest
                 lappend rows [list $row $verdict [string trim $rest]]
             }
+        }
+        if {[regexp -line {^Not a sign-off\. (Schematic of [^;]*);} $text -> views]
+                && $views ni $netlists} {
+            lappend netlists $views
         }
         if {[llength $rows] == 0} {
             puts stderr "crossings: no row lines from $bench at $name, see $log"
@@ -109,10 +114,13 @@ lappend lines "========================"
 lappend lines "Duntra range crossings"
 lappend lines "========================"
 lappend lines ""
-lappend lines "The shortest bench of each Duntra block was run once on the schematic at"
-lappend lines "the crossings of the specified process, supply, temperature and passive"
-lappend lines "ranges, outside CI, with"
-lappend lines "\`\`signoff sim benches/design.toml BENCH --corner CORNER --samples 0\`\`."
+lappend lines "The shortest bench of each Duntra block was run once at the crossings of"
+lappend lines "the specified process, supply, temperature and passive ranges, outside CI,"
+lappend lines "with \`\`signoff sim benches/design.toml BENCH --corner CORNER --samples 0\`\`."
+if {[llength $netlists] > 0} {
+    lappend lines "signoff reported the netlists as follows: [join $netlists {, and }]."
+    lappend lines "Blocks that it does not name there ran from their extracted layout."
+}
 lappend lines "The run was made on commit $revision, and its logs are kept under"
 lappend lines "\`\`build/crossings\`\`. This page is written by \`\`make crossings\`\` and is"
 lappend lines "not edited by hand."
