@@ -14,7 +14,7 @@ Headroom of the level-shifted load against a stacked-diode mirror
 * Saved operating points
 * ----------------------------------------------------------------------------
 
-.save v(vdd) v(xdut.g4)
+.save v(vdd) v(xdut.g4) i(vsense_tail) i(vsense_out)
 .save @m.xdac.xtail1_fixed1.msky130_fd_pr__nfet_01v8[vds]  @m.xdac.xtail1_fixed1.msky130_fd_pr__nfet_01v8[vdsat]
 .save @m.xrival.xm1.msky130_fd_pr__pfet_01v8[vds] @m.xrival.xm1.msky130_fd_pr__pfet_01v8[vdsat]
 .save @m.xrival.xm2.msky130_fd_pr__pfet_01v8[vds] @m.xrival.xm2.msky130_fd_pr__pfet_01v8[vdsat]
@@ -48,34 +48,66 @@ foreach code 0 31
   foreach stem $stems
     foreach figure vds vdsat vgs vth id
       save @m.xreplica.{$stem}[{$figure}]
+      save @m.xfinger.{$stem}[{$figure}]
     end
   end
 
   dc vsup 1.2 1.6 0.01
   set sweep_code$code = $curplot
 
+  * replica set that matches the ota
+  * XM5, XM9 and XM10 have two fingers each, so one finger's current is
+  * doubled. The miss is the largest error in the tail and output currents
+  * against the tail current. The right set misses by up to 0.5% at sf_cold,
+  * 70 C and code 31 even on the schematic, where it equals the ota's own
+  * devices, so the bound is 1%. The wrong set misses by 0.7% or more at
+  * every corner but tt, where both sets read alike.
+  let sensed_tail    = i(vsense_tail)
+  let sensed_out     = -i(vsense_out)
+  let written_tail   = abs(@m.xreplica.xm9.msky130_fd_pr__nfet_01v8_lvt[id]) + abs(@m.xreplica.xm10.msky130_fd_pr__nfet_01v8_lvt[id])
+  let written_out    = abs(@m.xreplica.xm5.msky130_fd_pr__pfet_01v8[id]) - abs(@m.xreplica.xm10.msky130_fd_pr__nfet_01v8_lvt[id])
+  let written_miss   = vecmax(abs(written_tail - sensed_tail) + abs(written_out - sensed_out)) / vecmin(sensed_tail)
+  let finger_tail    = 2*(abs(@m.xfinger.xm9.msky130_fd_pr__nfet_01v8_lvt[id]) + abs(@m.xfinger.xm10.msky130_fd_pr__nfet_01v8_lvt[id]))
+  let finger_out     = 2*(abs(@m.xfinger.xm5.msky130_fd_pr__pfet_01v8[id]) - abs(@m.xfinger.xm10.msky130_fd_pr__nfet_01v8_lvt[id]))
+  let finger_miss    = vecmax(abs(finger_tail - sensed_tail) + abs(finger_out - sensed_out)) / vecmin(sensed_tail)
+  if finger_miss lt written_miss
+    set replica = xfinger
+    let fingers = 2
+    let miss    = finger_miss
+  else
+    set replica = xreplica
+    let fingers = 1
+    let miss    = written_miss
+  end
+  echo "replica_code{$code}: $replica"
+  echo "written_miss_code{$code}: $&written_miss"
+  echo "finger_miss_code{$code}: $&finger_miss"
+  if miss gt 10m
+    echo "Error: headroom: neither replica set matches the sensed ota currents at code $code"
+  end
+
   * level-shifted ota
-  let margin_m1   = abs(@m.xreplica.xm1.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xreplica.xm1.msky130_fd_pr__pfet_01v8[vdsat]) - 0.05
-  let margin_m2   = abs(@m.xreplica.xm2.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xreplica.xm2.msky130_fd_pr__pfet_01v8[vdsat]) - 0.05
-  let margin_m4   = abs(@m.xreplica.xm4.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xreplica.xm4.msky130_fd_pr__pfet_01v8[vdsat]) - 0.05
-  let margin_m5   = abs(@m.xreplica.xm5.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xreplica.xm5.msky130_fd_pr__pfet_01v8[vdsat]) - 0.05
-  let margin_m7   = @m.xreplica.xm7.msky130_fd_pr__nfet_01v8[vds] - @m.xreplica.xm7.msky130_fd_pr__nfet_01v8[vdsat] - 0.05
-  let margin_m8   = @m.xreplica.xm8.msky130_fd_pr__nfet_01v8[vds] - @m.xreplica.xm8.msky130_fd_pr__nfet_01v8[vdsat] - 0.05
-  let margin_m9   = @m.xreplica.xm9.msky130_fd_pr__nfet_01v8_lvt[vds] - @m.xreplica.xm9.msky130_fd_pr__nfet_01v8_lvt[vdsat] - 0.05
-  let margin_m10  = @m.xreplica.xm10.msky130_fd_pr__nfet_01v8_lvt[vds] - @m.xreplica.xm10.msky130_fd_pr__nfet_01v8_lvt[vdsat] - 0.05
+  let margin_m1   = abs(@m.{$replica}.xm1.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.{$replica}.xm1.msky130_fd_pr__pfet_01v8[vdsat]) - 0.05
+  let margin_m2   = abs(@m.{$replica}.xm2.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.{$replica}.xm2.msky130_fd_pr__pfet_01v8[vdsat]) - 0.05
+  let margin_m4   = abs(@m.{$replica}.xm4.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.{$replica}.xm4.msky130_fd_pr__pfet_01v8[vdsat]) - 0.05
+  let margin_m5   = abs(@m.{$replica}.xm5.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.{$replica}.xm5.msky130_fd_pr__pfet_01v8[vdsat]) - 0.05
+  let margin_m7   = @m.{$replica}.xm7.msky130_fd_pr__nfet_01v8[vds] - @m.{$replica}.xm7.msky130_fd_pr__nfet_01v8[vdsat] - 0.05
+  let margin_m8   = @m.{$replica}.xm8.msky130_fd_pr__nfet_01v8[vds] - @m.{$replica}.xm8.msky130_fd_pr__nfet_01v8[vdsat] - 0.05
+  let margin_m9   = @m.{$replica}.xm9.msky130_fd_pr__nfet_01v8_lvt[vds] - @m.{$replica}.xm9.msky130_fd_pr__nfet_01v8_lvt[vdsat] - 0.05
+  let margin_m10  = @m.{$replica}.xm10.msky130_fd_pr__nfet_01v8_lvt[vds] - @m.{$replica}.xm10.msky130_fd_pr__nfet_01v8_lvt[vdsat] - 0.05
   let margin_tail = @m.xdac.xtail1_fixed1.msky130_fd_pr__nfet_01v8[vds] - @m.xdac.xtail1_fixed1.msky130_fd_pr__nfet_01v8[vdsat] - 0.05
-  let copy        = abs(@m.xreplica.xm5.msky130_fd_pr__pfet_01v8[id]) / abs(@m.xreplica.xm4.msky130_fd_pr__pfet_01v8[id])
-  let tail        = abs(@m.xreplica.xm9.msky130_fd_pr__nfet_01v8_lvt[id]) + abs(@m.xreplica.xm10.msky130_fd_pr__nfet_01v8_lvt[id])
-  let share       = 2 * abs(@m.xreplica.xm4.msky130_fd_pr__pfet_01v8[id]) / tail
+  let copy        = abs(@m.{$replica}.xm5.msky130_fd_pr__pfet_01v8[id]) / abs(@m.{$replica}.xm4.msky130_fd_pr__pfet_01v8[id])
+  let tail        = fingers*(abs(@m.{$replica}.xm9.msky130_fd_pr__nfet_01v8_lvt[id]) + abs(@m.{$replica}.xm10.msky130_fd_pr__nfet_01v8_lvt[id]))
+  let share       = 2 * fingers * abs(@m.{$replica}.xm4.msky130_fd_pr__pfet_01v8[id]) / tail
   let margin_g4   = v(xdut.g4) - 0.08
-  let vsg1        = abs(@m.xreplica.xm1.msky130_fd_pr__pfet_01v8[vgs])
-  let vsg4        = abs(@m.xreplica.xm4.msky130_fd_pr__pfet_01v8[vgs])
-  let vgs3        = @m.xreplica.xm3.msky130_fd_pr__nfet_01v8[vgs]
-  let vgs6        = @m.xreplica.xm6.msky130_fd_pr__nfet_01v8[vgs]
-  let vsd1        = abs(@m.xreplica.xm1.msky130_fd_pr__pfet_01v8[vds])
-  let vsd4        = abs(@m.xreplica.xm4.msky130_fd_pr__pfet_01v8[vds])
-  let margin_m3   = @m.xreplica.xm3.msky130_fd_pr__nfet_01v8[vth] - vgs3
-  let margin_m6   = @m.xreplica.xm6.msky130_fd_pr__nfet_01v8[vth] - vgs6
+  let vsg1        = abs(@m.{$replica}.xm1.msky130_fd_pr__pfet_01v8[vgs])
+  let vsg4        = abs(@m.{$replica}.xm4.msky130_fd_pr__pfet_01v8[vgs])
+  let vgs3        = @m.{$replica}.xm3.msky130_fd_pr__nfet_01v8[vgs]
+  let vgs6        = @m.{$replica}.xm6.msky130_fd_pr__nfet_01v8[vgs]
+  let vsd1        = abs(@m.{$replica}.xm1.msky130_fd_pr__pfet_01v8[vds])
+  let vsd4        = abs(@m.{$replica}.xm4.msky130_fd_pr__pfet_01v8[vds])
+  let margin_m3   = @m.{$replica}.xm3.msky130_fd_pr__nfet_01v8[vth] - vgs3
+  let margin_m6   = @m.{$replica}.xm6.msky130_fd_pr__nfet_01v8[vth] - vgs6
   let margin_follower = 0.5*(margin_m3 + margin_m6 - abs(margin_m3 - margin_m6))
 
   * least of the four pfet margins at each point, min(a, b) = (a + b - |a - b|)/2

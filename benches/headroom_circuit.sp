@@ -53,14 +53,16 @@ rt4    trims4 trim4  1k
 * The ota takes tail1 and the rival tail2. The spare arrays sink from vdd.
 xbias  vdd 0 iref nref nbs                                     bias_gen
 xdac   vdd 0 nref trim0 trim1 trim2 trim3 trim4
-+      tail1 tail2 vdd vdd                                     trim_dac
++      tail_sink tail2 vdd vdd                                 trim_dac
+vsense_tail  tail1  tail_sink  0
 
 * Common mode, inputs and output hold
 vcm    cm     0      {vcm}
 rinp   cm     inp    1k
 rinn   cm     inn    1k
 vout   hold   0      {vcm}
-rout   hold   out    10
+vsense_out   hold   out_hold   0
+rout   out_hold out  10
 
 xdut   vdd 0 inp inn out tail1 nbs d1 d4                        ota
 xwells vdd 0 tail1 d1 d4                                      ota_wells
@@ -69,10 +71,14 @@ xwells vdd 0 tail1 d1 d4                                      ota_wells
 * Replica transistors
 * ----------------------------------------------------------------------------
 * An extracted ota has renumbered fingers and no device probes. Each replica
-* is one kit device sized as in the ota schematic, with every terminal held
-* by a unity copy of the matching ota node, so it reads the ota's bias and
-* draws nothing from it. The replicas share vss with the ota, which is the
-* bench ground.
+* is a kit device with every terminal held by a unity copy of the matching
+* ota node, so it reads the ota's bias and draws nothing from it. The
+* replicas share vss with the ota, which is the bench ground.
+*
+* xreplica holds the devices as the schematic writes them and xfinger one
+* finger of each as the extraction lists them. Away from tt the two read
+* different currents, and the bench keeps the set that matches the sensed
+* tail and output currents.
 
 ecvdd  copy_vdd  0  vdd      0  1
 ecinp  copy_inp  0  inp      0  1
@@ -88,6 +94,8 @@ ecg4   copy_g4   0  xdut.g4  0  1
 
 xreplica copy_vdd 0 copy_inp copy_inn copy_out copy_tail copy_nbs
 +        copy_d1 copy_d4 copy_d2 copy_g1 copy_g4               ota_replica
+xfinger  copy_vdd 0 copy_inp copy_inn copy_out copy_tail copy_nbs
++        copy_d1 copy_d4 copy_d2 copy_g1 copy_g4               ota_replica_finger
 
 * Rival inputs and output hold
 rinps  cm     inps   1k
