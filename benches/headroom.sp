@@ -14,7 +14,7 @@ Headroom of the level-shifted load against a stacked-diode mirror
 * Saved operating points
 * ----------------------------------------------------------------------------
 
-.save v(vdd) v(xdut.g4) i(vsense_tail) i(vsense_out)
+.save v(vdd) v(xdut.g4) i(vtail) i(vhold)
 .save @m.xdac.xtail1_fixed1.msky130_fd_pr__nfet_01v8[vds]  @m.xdac.xtail1_fixed1.msky130_fd_pr__nfet_01v8[vdsat]
 .save @m.xrival.xm1.msky130_fd_pr__pfet_01v8[vds] @m.xrival.xm1.msky130_fd_pr__pfet_01v8[vdsat]
 .save @m.xrival.xm2.msky130_fd_pr__pfet_01v8[vds] @m.xrival.xm2.msky130_fd_pr__pfet_01v8[vdsat]
@@ -56,14 +56,14 @@ foreach code 0 31
   set sweep_code$code = $curplot
 
   * replica set that matches the ota
-  * XM5, XM9 and XM10 have two fingers each, so one finger's current is
+  * XM4, XM5, XM9 and XM10 have two fingers each, so one finger's current is
   * doubled. The miss is the largest error in the tail and output currents
   * against the tail current. The right set misses by up to 0.5% at sf_cold,
   * 70 C and code 31 even on the schematic, where it equals the ota's own
   * devices, so the bound is 1%. The wrong set misses by 0.7% or more at
   * every corner but tt, where both sets read alike.
-  let sensed_tail    = i(vsense_tail)
-  let sensed_out     = -i(vsense_out)
+  let sensed_tail    = i(vtail)
+  let sensed_out     = -i(vhold)
   let written_tail   = abs(@m.xreplica.xm9.msky130_fd_pr__nfet_01v8_lvt[id]) + abs(@m.xreplica.xm10.msky130_fd_pr__nfet_01v8_lvt[id])
   let written_out    = abs(@m.xreplica.xm5.msky130_fd_pr__pfet_01v8[id]) - abs(@m.xreplica.xm10.msky130_fd_pr__nfet_01v8_lvt[id])
   let written_miss   = vecmax(abs(written_tail - sensed_tail) + abs(written_out - sensed_out)) / vecmin(sensed_tail)

@@ -54,14 +54,16 @@ rt4    trims4 trim4  1k
 xbias  vdd 0 iref nref nbs                                     bias_gen
 xdac   vdd 0 nref trim0 trim1 trim2 trim3 trim4
 +      tail_sink tail2 vdd vdd                                 trim_dac
-vsense_tail  tail1  tail_sink  0
+
+* Tail and output currents of the ota, which pick the replica set
+vtail  tail1  tail_sink 0
 
 * Common mode, inputs and output hold
 vcm    cm     0      {vcm}
 rinp   cm     inp    1k
 rinn   cm     inn    1k
 vout   hold   0      {vcm}
-vsense_out   hold   out_hold   0
+vhold  hold   out_hold 0
 rout   out_hold out  10
 
 xdut   vdd 0 inp inn out tail1 nbs d1 d4                        ota

@@ -4,7 +4,9 @@ Replica transistors of the headroom bench against the ota's own devices
 * ----------------------------------------------------------------------------
 
 * The ota's own devices exist only in a schematic run (--schematic). On an
-* extracted ota the direct probes are missing and the run fails.
+* extracted ota the direct probes are missing and the run fails. Only the
+* set written as the schematic is compared, because the one-finger set
+* matches the schematic devices at tt alone.
 
 .include ../spice/bias_gen.sp
 .include ../spice/trim_dac.sp
