@@ -10,7 +10,7 @@ export PDK_ROOT
 PYTHON_EXE ?= python3
 MAGICRC    := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: sim bench measure-test test loop-margins crossings layout png wells clean
+.PHONY: sim bench measure-test test loop-margins crossings layout views png wells clean
 
 # Trimmed AC response at one corner
 sim:
@@ -30,6 +30,12 @@ layout:
 	@if grep -q '^Error parsing' build/gds/magic.log || [ ! -s build/gds/ota.gds ]; then \
 	  cat build/gds/magic.log; echo "layout: Magic did not write build/gds/ota.gds"; exit 1; \
 	fi
+
+# Generated netlists written again, for the sign-off's rebuilt check
+views:
+	@mkdir -p build/views
+	tclsh spice/trim_dac.tcl build/views/trim_dac.sp
+	tclsh benches/ota_replica.tcl build/views/ota_replica.sp
 
 # Picture for the documents, committed with its generator
 png: layout

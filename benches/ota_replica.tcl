@@ -3,10 +3,14 @@
 # ota_replica.tcl  Writes the replica transistors ota_replica.sp
 # ----------------------------------------------------------------------------
 # Rerun with tclsh benches/ota_replica.tcl after any change to spice/ota.sp.
+# A path as argument writes the netlist there instead (make views).
 
 set root   [file dirname [file dirname [file normalize [info script]]]]
 set source [file join $root spice ota.sp]
 set target [file join $root benches ota_replica.sp]
+if {$argc > 0} {
+    set target [lindex $argv 0]
+}
 
 # ----------------------------------------------------------------------------
 # Transistors of the ota schematic

@@ -2,7 +2,8 @@
 # ----------------------------------------------------------------------------
 # trim_dac.tcl  Writes the tail DAC netlist trim_dac.sp
 # ----------------------------------------------------------------------------
-# Rerun with tclsh spice/trim_dac.tcl after any change.
+# Rerun with tclsh spice/trim_dac.tcl after any change. A path as argument
+# writes the netlist there instead (make views).
 
 # ----------------------------------------------------------------------------
 # Sizing
@@ -90,6 +91,9 @@ lappend lines ".ends trim_dac"
 # ----------------------------------------------------------------------------
 
 set path [file join [file dirname [info script]] trim_dac.sp]
+if {$argc > 0} {
+    set path [lindex $argv 0]
+}
 set file [open $path w]
 puts $file [join $lines "\n"]
 close $file

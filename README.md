@@ -15,7 +15,7 @@ The blocks and the signal path are shown below.
    lp  ----------->|- gm2|----+   lp -->|- gm4|----+      |
    vcm ----------->|+    |    |   vcm ->|+    |           |
                    +-----+    C1        +-----+           C2
-                              4.8 pF                      1.8 pF
+                              3.67 pF                     1.18 pF
 
    iref --->[bias_gen]--- nref ---->[trim_dac]--- tail1..tail4 ---> gm1..gm4
                       \-- nbs  ---> follower sinks of gm1..gm4
@@ -24,53 +24,63 @@ The blocks and the signal path are shown below.
 
 ## 2. Results
 
-Every figure below comes from run S1 of the Duntra design notes (`signoff run signoff/duntra.toml`, 2026-12-25), on the schematic with the kit's models. No layout has been drawn or extracted, and the Verilog-A model is not built yet. A row is open when it misses at some corner, and every open row stands in the pending list with its best figure. The two rows marked as the project's own are not in the specification. They hold the pfet saturation margins of the headroom bench on their own.
+Every figure below comes from run S1, `signoff run signoff/duntra.toml` on 2026-12-25. In that run the four transconductors are the netlist that Magic extracts from the drawn core (capacitance only), with the well junctions of `spice/ota_wells.sp` beside each, and the bias generator, trim DAC and buffer are schematics. The source column says "extracted" for that arrangement. The drawn core alone passes run S2, `signoff run signoff/ota.toml`, with zero DRC errors, an LVS match and an area of 3175 µm². The Verilog-A model is not built yet. Rows marked as the project's own are not in the specification.
 
 | Row | Limit | tt | Worst corner and value | Source | Status |
 |---|---|---|---|---|---|
-| cutoff_trimmed | 1.92 to 2.08 MHz | 2.003 MHz (code 11) | no value at sf_cold, 1.985 MHz at ss_cold | schematic | open |
-| cutoff_code0 | at most 1.8 MHz, 0 and 70 °C | 1.342 MHz at 0 °C | 1.555 MHz at ff_hot, 0 °C | schematic | met |
-| cutoff_code31 | at least 2.2 MHz, 0 and 70 °C | 2.684 MHz at 70 °C | 0.411 MHz at sf_cold, 0 °C | schematic | open |
-| passband_gain | −1 to 1 dB | −0.326 dB | no value at sf_cold, −0.336 dB at ff_hot | schematic | open |
-| peaking | at most 0.5 dB | 0.004 dB | no value at sf_cold, 0.004 dB elsewhere | schematic | open |
-| thd | at most −40 dB | −47.5 dB | no value at sf_cold, −45.9 dB at fs_hot | schematic | open |
-| noise | at most 200 µV | 105.5 µV | tt only | schematic | met |
-| supply_current | at most 130 µA | 48.9 µA | tt only | schematic | met |
-| q_typical | 0.672 to 0.742 | 0.703 | tt only | schematic | met |
-| stopband | at least 20 dB | 23.28 dB | no value at sf_cold, 23.18 dB at ss_cold | schematic | open |
-| passband_gain_mismatch | −1 to 1 dB, 10 samples | −0.643 dB (worst sample) | tt samples only | schematic | met |
-| thd_mismatch | at most −40 dB, 10 samples | −43.6 dB (worst sample) | tt samples only | schematic | met |
-| headroom | at most 1.4 V | 1.33 V | 1.61 V (no good supply) at ff_hot and fs_hot | schematic | open |
-| pfet_saturation (project's own) | at least 0 mV | 81.1 mV | −30.1 mV at fs_hot | schematic | open |
-| cascode_diode_saturation (project's own) | at least 0 mV | 184.9 mV | −11.8 mV at fs_hot | schematic | open |
-| mirror_stability | at most 1 dB | 0.008 dB | 4.50 dB at sf_cold | schematic | open |
-| startup | at most 100 µs | 36.3 µs | 41.5 µs at ss_cold | schematic | met |
+| cutoff_trimmed | 1.92 to 2.08 MHz | 1.994 MHz (code 9) | 1.971 MHz at sf_cold | extracted | met |
+| cutoff_code0 | at most 1.8 MHz, 0 and 70 °C | 1.436 MHz at 0 °C | 1.700 MHz at ff_hot, 0 °C | extracted | met |
+| cutoff_code31 | at least 2.2 MHz, 0 and 70 °C | 2.693 MHz at 70 °C | 2.299 MHz at ss_cold, 70 °C | extracted | met |
+| passband_gain | −1 to 1 dB | −0.290 dB | −0.309 dB at sf_cold | extracted | met |
+| peaking | at most 0.5 dB | 0.0008 dB | 0.0049 dB at ff_hot | extracted | met |
+| thd | at most −40 dB | −46.6 dB | −45.0 dB at sf_cold | extracted | met |
+| noise | at most 200 µV | 144.6 µV | tt only | extracted | met |
+| supply_current | at most 130 µA | 44.9 µA | tt only | extracted | met |
+| q_typical | 0.672 to 0.742 | 0.716 | tt only | extracted | met |
+| stopband | at least 20 dB | 26.9 dB | 25.4 dB at ss_cold | extracted | met |
+| passband_gain_mismatch | −1 to 1 dB, 10 samples | −0.439 dB (worst sample) | tt samples only | extracted | met |
+| thd_mismatch | at most −40 dB, 10 samples | −44.3 dB (worst sample) | tt samples only | extracted | met |
+| headroom | at most 1.4 V, 0 and 70 °C | 1.35 V at 0 °C | 1.39 V at sf_cold, 0 °C | extracted | met |
+| mirror_stability | at most 1 dB | 0.020 dB | 0.034 dB at fs_hot | extracted | met |
+| level_shift_loops | at most 10 % | 0 % | 0 % at every corner | extracted | met |
+| startup | at most 100 µs | 33.1 µs | 37.6 µs at ss_cold | extracted | met |
 | model_agreement | −3 to 3 % | not built | not built | none | open |
-| offset_sigma (stretch) | at most 5 mV | 4.78 mV, 30 samples | tt samples only | schematic | met |
-| thd_stretch (stretch) | at most −46 dB | −47.5 dB | no value at sf_cold, −45.9 dB at fs_hot | schematic | missed at fs_hot, not measured at sf_cold |
-| headroom_stacked_rival (stretch) | at least 1.4 V, ss_cold | not judged | 1.61 V at ss_cold | schematic | met |
+| pfet_saturation (project's own) | at least 0 mV | 81.4 mV | 2.5 mV at fs_hot | extracted | met |
+| cascode_diode_saturation (project's own) | at least 0 mV | 149.3 mV | 2.5 mV at fs_hot | extracted | met |
+| follower_subthreshold (project's own) | at least 0 mV | 58.6 mV | 52.7 mV at fs_hot | extracted | met |
+| offset_sigma (stretch) | at most 5 mV | 3.15 mV, 30 samples | tt samples only | extracted | met |
+| thd_stretch (stretch) | at most −46 dB | −46.6 dB | −45.0 dB at sf_cold | extracted | missed at sf_cold |
+| headroom_stacked_rival (stretch) | at least 1.4 V, ss_cold | not judged | 1.61 V (no good supply) at ss_cold | schematic rival | met |
+| level_shift_loops_drawn (drawn ota alone) | at most 10 % | 0 % | 0 % at every corner | extracted | met (run S2) |
 
-The filter does not work at sf_cold. The cutoff there peaks at 1.45 MHz at code 5, because the level-shifted load takes about 1.0 V of the 1.4 V supply and leaves the pair in triode. At fs_hot the same load leaves M1 and M4 with less than the saturation margin that the headroom row asks for. The Duntra design notes, section 5, give the walls, the device table per corner and every sizing tried.
+The planted circuit fault sink_divider_one_unit fails the headroom row in run S1, and the planted layout fault bypass_plate_on_d2 fails LVS in run S2. The thinnest margins are those of the cascode diode M4 at fs_hot, 70 °C, code 0 and 1.6 V (2.5 mV over the 50 mV that the saturation rows add), and THD at sf_cold. The Duntra design notes give the device table per corner, the walls, the loop phase margins, the common-mode window, every sizing tried and the design failures. The Duntra range crossings page gives the shortest benches at the crossings of the specified ranges.
 
 ## 3. Use
 
-Two commands cover the work:
+The flow steps are make targets, listed in the following table.
 
 | Command | Does |
 |---|---|
+| `make layout` | draws the transconductor core with Magic into `build/gds/ota.gds`, which every sign-off run reads |
 | `make sim` | trimmed AC response at tt, with its figures printed |
 | `make test` | the measurement tests, then `signoff run` on every configuration, then the pending list |
+| `make png` | the layout picture `doc/ota_layout.png` |
+| `make wells` | areas and perimeters of the drawn wells, for `spice/ota_wells.sp` |
+| `make loop-margins` | phase margins of both level-shifter loops at the five corners, outside CI |
+| `make crossings` | shortest benches at the crossings of the specified ranges, writing the Duntra range crossings page, outside CI |
 
-`make bench BENCH=thd CORNER=ss_cold` runs one bench at one corner. `.ci/run` installs the Debian packages that it needs, runs `make test`, and ends with the tests' summary line.
+`make bench BENCH=thd CORNER=ss_cold` runs one bench at one corner. `.ci/run` installs the Debian packages that it needs, runs `make layout` and `make test`, and ends with the tests' summary line.
 
 The project needs these tools on the path:
 
 | Tool | Used for |
 |---|---|
-| `signoff` | the project's sign-off of every row at every corner |
+| `signoff` | the project's sign-off of every row at every corner, DRC, LVS and extraction of the drawn core |
 | `ngspice` | every simulation, called by signoff and by the tests |
+| `magic` | the layout script, with the kit under `$PDK_ROOT` (default `/opt/pdk`) |
 | `tclsh` | the measurement tests and the netlist generators |
 | `make`, `patch` | flow steps and planted faults |
+| `$PYTHON_EXE` with the klayout module | the layout picture and the well areas, outside CI |
 
 Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. `SIGNOFF OPEN` means that everything that failed is in the pending list, which `make test` prints.
 
@@ -80,11 +90,12 @@ The project is laid out as follows.
 
 | Path | Holds |
 |---|---|
-| `spice/` | one subcircuit a block: `ota`, `bias_gen`, `trim_dac`, `out_buffer` and the top `duntra` |
-| `benches/` | ngspice decks, one a bench, and the shared fixture |
-| `benches/measure/` | measurement includes (trim search, response, THD, settling, lowest good supply, peaking) |
+| `spice/` | one subcircuit a block: `ota`, `bias_gen`, `trim_dac`, `out_buffer`, the top `duntra`, and `ota_wells`, the well junctions placed beside every ota |
+| `layout/` | the Magic script of the transconductor core and the scripts for its picture and well areas |
+| `benches/` | ngspice decks, one a bench, the shared fixture, and the design runs of `benches/design.toml` that CI does not run |
+| `benches/measure/` | measurement includes (trim search, response and Q fit, THD, settling, lowest good supply, least margin, peaking, loop overshoot, loop margin) |
 | `tests/` | test decks of the measurement includes, known misses and planted faults |
-| `signoff/` | sign-off configuration, the locked limits and the pending list |
-| `doc/` | Duntra design notes and Duntra design review |
+| `signoff/` | sign-off configurations of the filter and the drawn core, the locked limits and the pending list |
+| `doc/` | Duntra design notes, Duntra design review, Duntra range crossings and the layout picture |
 
-`spice/trim_dac.sp` is generated by `tclsh spice/trim_dac.tcl` and is not edited by hand. The unit arrays in `spice/bias_gen.sp` and `spice/out_buffer.sp` are written by `spice/units.tcl`, whose command line stands above each array. The rest of those two files is hand-written.
+`spice/trim_dac.sp` is generated by `tclsh spice/trim_dac.tcl` and is not edited by hand. The unit arrays in `spice/bias_gen.sp` and `spice/out_buffer.sp` are written by `spice/units.tcl`, whose command line stands above each array. The rest of those two files is hand-written. `benches/ota_replica.sp` is generated from `spice/ota.sp` by `tclsh benches/ota_replica.tcl`, the probed transconductor of the loop-margin runs is written at run time by `benches/probe_ota.tcl`, and `doc/crossings.rst` is written by `make crossings`.
