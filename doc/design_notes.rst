@@ -20,14 +20,19 @@ followers XM3 and XM6 stay in subthreshold at every corner with their bulks
 on vss, and their sinks take a fixed 31 nA from the bias generator's
 divider.
 
+The core of the transconductor (pair, mirror, followers, sinks and bypass
+capacitors) is drawn, and every filter row is judged with the four
+transconductors extracted from that layout. The bias generator, the trim DAC
+and the buffer are simulated from their schematics.
+
 The values that set the filter are listed below. Device sizes are given in
 the netlists.
 
 =============================  ===================  ==============================
 Quantity                       Value                Set by
 =============================  ===================  ==============================
-C1 (node int)                  3.54 pF, 27 units    cutoff range, section 3
-C2 (node lp)                   1.18 pF, 9 units     magnitude Q at tt, section 6
+C1 (node int)                  3.67 pF, 28 units    magnitude Q at tt, section 6
+C2 (node lp)                   1.18 pF, 9 units     cutoff range, section 3
 MIM unit                       7.95 x 7.95 um       0.131 pF
 Unit current Iu                0.25 uA              iref / 40 reference units
 Fixed units K                  10                   range margins, section 3
@@ -37,79 +42,85 @@ vcm                            0.85 V               window of section 4
 Output buffer sink             14 uA                56 units
 =============================  ===================  ==============================
 
-The finger plan below sets the junction areas of every device. Each
-diffusion strip is 0.29 um long, as the kit's Magic generator draws it, and
-inner strips are shared between fingers. The sources of the mirror pfets
-take the inner strips, so the forward-biased junction is the smaller one.
+The drawn finger plan below sets the junction areas of every device, which
+the schematic takes from the extracted fingers. Dummies at the row ends have
+their diffusion on the well net.
 
-=========  ===============  ===========  ===  ==============================
-Device     Model            W/L (um)     nf   Source and drain strips
-=========  ===============  ===========  ===  ==============================
-XM9, XM10  nfet_01v8_lvt    7/8          2    drain inner, source outer two
-XM1, XM2   pfet_01v8        32/1         4    source inner two, drain three
-XM4, XM5   pfet_01v8        8/0.18       2    source inner, drain outer two
-XM3        nfet_01v8        4.2/8        1    one each
-XM6        nfet_01v8        100/0.15     10   source (g4) inner five
-XM7, XM8   nfet_01v8        0.5/8        1    one each
-=========  ===============  ===========  ===  ==============================
+=========  ===============  ===========  ===  ==================================
+Device     Model            W/L (um)     nf   Order and strips
+=========  ===============  ===========  ===  ==================================
+XM9, XM10  nfet_01v8_lvt    7/8          2    A B B A, XM9 drains at the row ends
+XM1, XM2   pfet_01v8        32/1         4    A B B A A B B A, sources inner only
+XM4, XM5   pfet_01v8        8/0.18       2    A B B A
+XM3        nfet_01v8        4.2/8        1
+XM6        nfet_01v8        100/0.15     10   vdd on the even strips
+XM7, XM8   nfet_01v8        0.5/8        1
+=========  ===============  ===========  ===  ==================================
 
-1.1 Parasitics in the schematic
--------------------------------
+1.1 Junctions beside the transconductor
+---------------------------------------
 
-The transconductor netlist carries the junctions and wire loads below, in
-blocks apart from the core. The n-well diodes use the kit's parasitic pd2nw
-cell, whose parameters are those of the n-well to substrate junction. The
-kit's diode cells have a series resistance of 900e-12 ohm divided by the
-area in um^2, which is harmless with the anode on vss but voids the
-operating point with the anode on a signal node (section 8). The two p-well
+Magic extracts the wells only as a linear area capacitance, and the drawn
+cell cannot hold a device that its layout does not draw, so the junctions
+below sit in ``spice/ota_wells.sp``, one instance beside every ota. The ota
+has d1 and d4 as ports for that reason. Areas and perimeters are those of
+the drawn wells (``make wells``). The n-well diodes use the kit's parasitic
+pd2nw cell, whose parameters are those of the n-well to substrate junction.
+The kit's diode cells carry a series resistance of 900e-12 ohm divided by
+the area in um^2, which is harmless with the anode on vss but gives a false
+operating point with the anode on a signal node (section 11). The two p-well
 to deep n-well junctions are therefore held as their capacitance at the
 reverse bias of normal operation.
 
-===============================  ================  ==================  ========================
-Element                          Nodes             Geometry            Capacitance
-===============================  ================  ==================  ========================
-d1 well to substrate (XDW1)      vss to d1         180 um^2, 56 um     49 fF at 0 V
-d4 well to substrate (XDW4)      vss to d4         32 um^2, 23 um      16 fF at 0 V
-Pair p-well to deep n-well       tail to vdd       228 um^2, 62 um     76 fF, fixed (1.3 V)
-Buffer p-well to deep n-well     out to vdd        64 um^2, 32 um      27 fF, fixed (1.05 V)
-Wire-load estimates              d1, d4, d2, tail                      3 fF each
-Wire-load estimates              g1, g4, out                           2, 2 and 4 fF
-===============================  ================  ==================  ========================
+===============================  ================  ====================  =======================
+Element                          Nodes             Geometry              Capacitance
+===============================  ================  ====================  =======================
+d1 well to substrate (XDW1)      vss to d1         171.7 um^2, 54.1 um   47 fF at 0 V
+d4 well to substrate (XDW4)      vss to d4         63.1 um^2, 32.8 um    25 fF at 0 V
+Pair p-well to deep n-well       tail to vdd       313.2 um^2, 119.4 um  114 fF, fixed (1.3 V)
+Buffer p-well to deep n-well     out to vdd        64 um^2, 32 um        27 fF, fixed (1.05 V)
+===============================  ================  ====================  =======================
+
+The capacitances are hand values from the kit's junction parameters. Note
+that an extracted run counts the area part of each n-well twice, once in
+Magic's well capacitance (120 aF/um^2) and once in the diode, about 21 fF on
+d1 and 8 fF on d4. The error is on the side of more excess phase.
 
 2. Runs
 =======
 
-Every figure in these notes comes from a schematic simulation with the kit's
-models. Nothing has been drawn or extracted yet. The runs are named in the
-following table and cited by their names below. Each command ran once per
-corner named, and a row's own temperatures (0 and 70 C for the headroom and
-range rows) were run with the corner's.
+The runs behind the figures of these notes are named in the following
+table. All were made on 2026-12-25 with the circuit as committed, except
+the R runs of section 5.5, which were made on the schematic before the core
+was drawn. "Extracted" means the four transconductors extracted from the
+layout with their well junctions beside them, and the other blocks from
+their schematics.
 
-=====  ==================================================================================  ==========================
-Run    Command                                                                             Corners
-=====  ==================================================================================  ==========================
-R1     ``signoff sim signoff/duntra.toml headroom --corner C``                             all five
-R2     ``signoff sim signoff/duntra.toml range --corner C``                                all five
-R3     ``signoff sim signoff/duntra.toml ac --corner C``                                   all five, 10 samples at tt
-R4     ``signoff sim signoff/duntra.toml thd --corner C --samples 0``                      all five
-R5     ``signoff sim signoff/duntra.toml supply --corner tt``, same for noise              tt
-R6     ``signoff sim signoff/duntra.toml device_table --corner C --at temp=0,70``          all five
-R7     ``signoff sim signoff/duntra.toml headroom --corner C``
-       ``--at vcm=0.80,0.82,0.83,0.84,0.85,0.86,0.87,0.88 --at temp=0,70``                 all five
-R8     ``signoff sim signoff/duntra.toml thd --corner C --samples 0``
-       ``--at vcm_level=0.75,0.8,0.85,0.9,0.95``, and 0.8,0.85,0.9                         tt, sf_cold,
-       on sf_cold and fs_hot                                                               fs_hot
-R9     ``signoff sim signoff/duntra.toml ac --corner fs_hot --samples 0``
-       ``--at vdd=1.4 --at temp=0 --at vcm_level=0.8,0.85,0.9``, and the same
-       on sf_cold with ``--at vdd=1.6 --at temp=70``                                       fs, sf
-R10    ``signoff sim signoff/duntra.toml code_sweep --corner tt --at temp=0,27,70``        tt
-R11    ``signoff sim signoff/duntra.toml startup --corner C``                              all five
-R12    R1 on sizing 1 of section 5.5                                                       all five
-R13    ``signoff sim signoff/duntra.toml thd --corner tt``, same for offset                tt, samples
-R14    ``signoff sim signoff/duntra.toml ac --corner C --samples 0``                       all five
-       ``--at vcm_level=0.75,0.8,0.85,0.9,0.95``                                         
-R15    ``signoff sim signoff/duntra.toml stability --corner tt``                           tt
-=====  ==================================================================================  ==========================
+=====  ===================================================================================  ==========================
+Run    Command                                                                              Netlist
+=====  ===================================================================================  ==========================
+S1     ``signoff run signoff/duntra.toml``                                                  extracted
+S2     ``signoff run signoff/ota.toml``                                                     drawn core alone
+D1     ``signoff sim signoff/duntra.toml code_sweep --corner tt --at temp=0,27,70``         extracted
+D2     ``signoff sim signoff/duntra.toml device_table --corner C --at temp=0,70``           schematic (``--schematic``)
+       for each of the five corners
+D3     ``make loop-margins``                                                                extracted
+D4     ``signoff sim signoff/duntra.toml headroom --corner C``                              extracted
+       ``--at vcm=0.80,0.82,0.84,0.85,0.86,0.88 --at temp=0,70`` for each corner
+D5     ``signoff sim signoff/duntra.toml thd --corner C --samples 0``                       extracted
+       ``--at vcm_level=0.8,0.85,0.9`` for tt, sf_cold and fs_hot
+D6     ``signoff sim signoff/duntra.toml ac --corner tt --samples 0`` and ``range``         extracted
+       ``--corner ss_cold`` with C1 of 27, 28 and 29 units
+D7     ``signoff sim benches/design.toml replica_check --corner C --schematic``             schematic
+       for tt, fs_hot and sf_cold
+D8     ``signoff sim signoff/duntra.toml headroom --corner C --at temp=0,70``, with and     both
+       without ``--schematic``, for each corner
+D9     ``make crossings``                                                                   extracted
+D10    ``signoff sim signoff/duntra.toml ac --corner C --samples 0 --schematic``            schematic
+       for tt and sf_cold
+D11    ``signoff sim signoff/duntra.toml headroom --corner fs_hot --at temp=0,70`` on a     extracted
+       copy with ``tests/faults/sink_divider_one_unit.patch`` applied, and on a clean copy
+=====  ===================================================================================  ==========================
 
 3. Trim range
 =============
@@ -117,34 +128,34 @@ R15    ``signoff sim signoff/duntra.toml stability --corner tt``                
 3.1 Cutoff against code
 -----------------------
 
-The cutoff at tt against code is given in the following table (run R10). The
-trim search of the ac bench picks code 9 at tt, 27 C (2.010 MHz, run R3).
+The cutoff at tt against code is given in the following table (run D1). The
+trim search of the ac bench picks code 9 at tt, 27 C.
 
 ======  ========  =========  =========  ======  ========  =========  =========
 Code    0 C, MHz  27 C, MHz  70 C, MHz  Code    0 C, MHz  27 C, MHz  70 C, MHz
 ======  ========  =========  =========  ======  ========  =========  =========
-0       1.436     1.354      1.248      16      2.557     2.392      2.183
-1       1.530     1.442      1.328      17      2.610     2.440      2.225
-2       1.618     1.524      1.403      18      2.662     2.488      2.267
-3       1.703     1.603      1.474      19      2.712     2.534      2.309
-4       1.783     1.678      1.542      20      2.763     2.579      2.348
-5       1.861     1.750      1.607      21      2.810     2.625      2.388
-6       1.935     1.819      1.670      22      2.858     2.668      2.426
-7       2.007     1.885      1.729      23      2.905     2.710      2.464
-8       2.076     1.948      1.786      24      2.950     2.754      2.502
-9       2.143     2.010      1.842      25      2.995     2.793      2.537
-10      2.207     2.070      1.895      26      3.040     2.834      2.572
-11      2.270     2.127      1.946      27      3.082     2.874      2.608
-12      2.330     2.184      1.997      28      3.125     2.913      2.642
-13      2.390     2.237      2.045      29      3.168     2.951      2.675
-14      2.446     2.291      2.093      30      3.209     2.989      2.709
-15      2.503     2.341      2.137      31      3.249     3.027      2.742
+0       1.436     1.355      1.249      16      2.525     2.362      2.155
+1       1.527     1.440      1.327      17      2.575     2.410      2.197
+2       1.613     1.521      1.400      18      2.627     2.455      2.237
+3       1.696     1.597      1.470      19      2.674     2.500      2.277
+4       1.774     1.671      1.536      20      2.722     2.544      2.316
+5       1.850     1.741      1.599      21      2.770     2.586      2.353
+6       1.923     1.808      1.660      22      2.815     2.630      2.391
+7       1.993     1.871      1.718      23      2.860     2.670      2.426
+8       2.059     1.933      1.773      24      2.905     2.710      2.462
+9       2.123     1.994      1.827      25      2.947     2.751      2.497
+10      2.187     2.051      1.878      26      2.990     2.789      2.531
+11      2.246     2.107      1.928      27      3.033     2.827      2.564
+12      2.306     2.161      1.976      28      3.073     2.865      2.597
+13      2.362     2.213      2.023      29      3.114     2.902      2.631
+14      2.418     2.264      2.068      30      3.155     2.938      2.662
+15      2.472     2.314      2.112      31      3.193     2.974      2.693
 ======  ========  =========  =========  ======  ========  =========  =========
 
-At 27 C the step is 6.5 % at code 0, 3.0 % at code 9 and 1.3 % at code 31.
-The cutoff rises about as the tail current to the power 0.57, because the
+At 27 C the step is 6.3 % at code 0, 3.1 % at code 8 and 1.2 % at code 31.
+The cutoff rises about as the tail current to the power 0.56, because the
 pair is in moderate inversion at code 0 (Vdsat 0.10 V) and in strong
-inversion at code 31 (Vdsat 0.17 to 0.22 V, run R6).
+inversion at code 31 (Vdsat 0.17 V at tt, run D2).
 
 3.2 Choice of K, Iu and the capacitor level
 --------------------------------------------
@@ -152,20 +163,20 @@ inversion at code 31 (Vdsat 0.17 to 0.22 V, run R6).
 K = 10 gives a code-31 to code-0 ratio of about 2.2 at every corner. Iu and
 the capacitor level were then set so that code 0 at ff_hot, 0 C and code 31
 at ss_cold, 70 C keep about the same margin. The range rows at every corner
-are given below (run R2).
+are given below (run S1).
 
 =========  ================  =================  =================  =================
 Corner     Code 0, 0 C       Code 0, 70 C       Code 31, 0 C       Code 31, 70 C
 =========  ================  =================  =================  =================
-tt         1.436 MHz         1.248 MHz          3.249 MHz          2.742 MHz
-ss_cold    1.228 MHz         1.069 MHz          2.778 MHz          2.346 MHz
-ff_hot     1.694 MHz         1.471 MHz          3.831 MHz          3.229 MHz
-sf_cold    1.427 MHz         1.242 MHz          3.201 MHz          2.718 MHz
-fs_hot     1.441 MHz         1.249 MHz          3.257 MHz          2.748 MHz
+tt         1.436 MHz         1.249 MHz          3.193 MHz          2.693 MHz
+ss_cold    1.222 MHz         1.064 MHz          2.722 MHz          2.299 MHz
+ff_hot     1.700 MHz         1.478 MHz          3.773 MHz          3.182 MHz
+sf_cold    1.421 MHz         1.235 MHz          3.131 MHz          2.637 MHz
+fs_hot     1.444 MHz         1.252 MHz          3.206 MHz          2.704 MHz
 =========  ================  =================  =================  =================
 
-Code 0 stays 5.9 % under the 1.8 MHz limit at ff_hot, 0 C, and code 31
-stays 6.6 % over the 2.2 MHz limit at ss_cold, 70 C. An Iu of 0.333 uA was
+Code 0 stays 5.6 % under the 1.8 MHz limit at ff_hot, 0 C, and code 31
+stays 4.5 % over the 2.2 MHz limit at ss_cold, 70 C. An Iu of 0.333 uA was
 tried first (section 5.5) and left the tail DAC out of saturation at code
 31, so Iu went back to 0.25 uA and the capacitors were made smaller to keep
 the range.
@@ -173,74 +184,74 @@ the range.
 3.3 Trimmed response
 --------------------
 
-The trimmed response at every corner is given below (run R3). The q column
-is the ac bench's reading where lp lags 90 degrees, which excess phase
-biases upward (section 6).
+The trimmed response at every corner is given below (run S1). The q column
+is the least-squares fit of the lp magnitude over 0.1 to 1.5 fc, which the
+q_typical row judges at tt only.
 
 =========  ====  =========  ========  ==========  ===========  =====
 Corner     Code  fc (MHz)   Gain      Peaking     At 8 MHz     q
 =========  ====  =========  ========  ==========  ===========  =====
-tt         9     2.010      -0.29 dB  0.0011 dB   25.5 dB      0.811
-ss_cold    12    1.994      -0.29 dB  0.0019 dB   24.8 dB      0.790
-ff_hot     6     1.968      -0.30 dB  0.0002 dB   26.9 dB      0.837
-sf_cold    7     1.994      -0.31 dB  0.0009 dB   25.9 dB      0.816
-fs_hot     12    2.000      -0.29 dB  0.0014 dB   25.3 dB      0.807
+tt         9     1.994      -0.29 dB  0.0008 dB   26.9 dB      0.716
+ss_cold    13    2.015      -0.29 dB  0.0017 dB   25.4 dB      0.695
+ff_hot     7     2.032      -0.30 dB  0.0049 dB   27.8 dB      0.744
+sf_cold    7     1.971      -0.31 dB  0.0005 dB   27.4 dB      0.719
+fs_hot     12    1.984      -0.29 dB  0.0011 dB   26.7 dB      0.712
 =========  ====  =========  ========  ==========  ===========  =====
 
-Over the 10 mismatch samples at tt the passband gain stays within -0.53 to
-0.00 dB and the trimmed cutoff within 1.982 to 2.030 MHz (run R3). THD over
-the same samples is -46.1 to -49.1 dB, and the output offset sigma over 30
-samples is 3.76 mV (run R13). THD at
-the trimmed code is -48.0, -48.2, -47.6, -46.2 and -50.6 dB at tt, ss_cold,
-ff_hot, sf_cold and fs_hot (run R4). At tt the output noise is 141 uVrms and
-the supply current 44.9 uA at code 9 (run R5). The filter settles within
-18 to 36 us of the supply ramp at every corner (run R11).
+Over the 10 mismatch samples at tt the passband gain stays within -0.44 to
+-0.08 dB and THD within -48.0 to -44.3 dB, and the output offset sigma over
+30 samples is 3.15 mV (run S1). THD at the trimmed code is -46.6, -47.5,
+-46.8, -45.0 and -49.2 dB at tt, ss_cold, ff_hot, sf_cold and fs_hot (run
+S1), so the -46 dB stretch row is missed at sf_cold only. At tt the output
+noise is 144.6 uVrms and the supply current 44.9 uA at code 9. The filter
+settles within 37.6 us of the supply ramp at every corner, the slowest node
+being a g4 at ss_cold (run S1).
 
 4. Common-mode level
 ====================
 
 vcm is 0.85 V. Its window is set by two walls that the headroom bench holds
 at their own corners. At fs_hot, 70 C, code 0 and 1.6 V the diode-side
-drain d4 sits 0.5 V above the held output, and the pair's output
+drain d4 sits about 0.5 V above the held output, and the pair's output
 conductance then moves the input share of the tail toward the 2 % limit. At
 sf_cold, 0 C, code 31 and 1.4 V the output cascode M5 runs out of drain
 voltage as vcm rises. The lowest good supply of the headroom bench against
-vcm is given below (run R7). Every entry is the worse of 0 and 70 C, and the
-headroom row asks for at most 1.4 V.
+vcm is given below (run D4). Every entry is the worse of 0 and 70 C, and
+the headroom row asks for at most 1.4 V. A value of 1.61 V means that no
+supply up to 1.6 V is good.
 
-=========  ======  ======  ======  ======  ======  ======  ======  ======
-Corner     0.80 V  0.82 V  0.83 V  0.84 V  0.85 V  0.86 V  0.87 V  0.88 V
-=========  ======  ======  ======  ======  ======  ======  ======  ======
-tt         1.30    1.32    1.33    1.34    1.35    1.35    1.36    1.37
-ss_cold    1.30    1.32    1.33    1.34    1.35    1.36    1.36    1.37
-ff_hot     1.30    1.32    1.33    1.34    1.35    1.35    1.36    1.37
-sf_cold    1.34    1.36    1.37    1.38    1.39    1.40    1.41    1.42
-fs_hot     1.61    1.61    1.61    1.29    1.30    1.31    1.32    1.33
-=========  ======  ======  ======  ======  ======  ======  ======  ======
+=========  ======  ======  ======  ======  ======  ======
+Corner     0.80 V  0.82 V  0.84 V  0.85 V  0.86 V  0.88 V
+=========  ======  ======  ======  ======  ======  ======
+tt         1.30    1.32    1.34    1.35    1.35    1.37
+ss_cold    1.30    1.32    1.34    1.35    1.36    1.37
+ff_hot     1.30    1.32    1.34    1.35    1.35    1.37
+sf_cold    1.34    1.36    1.38    1.39    1.40    1.42
+fs_hot     1.61    1.61    1.29    1.30    1.31    1.33
+=========  ======  ======  ======  ======  ======  ======
 
-The window is 0.84 to 0.86 V at the locked corners, so vcm = 0.85 V has
-10 mV of room on either side. Since the bench sweeps the supply itself, the
-fs_hot entries at 0 C and the sf_cold entries at 70 C also cover the process
-crossings fs, 1.4 V, 0 C and sf, 1.6 V, 70 C.
+The window is 0.84 to 0.86 V, so vcm must be held at 0.85 V within 10 mV.
+At 0.85 V the input share at fs_hot, 70 C, code 0, 1.6 V is 1.96 % off
+against the 2 % limit, and M5 keeps 17 mV over its 50 mV margin at
+sf_cold, 0 C, code 31, 1.4 V (run S1). Since the bench sweeps the supply
+itself, the fs_hot entries at 0 C and the sf_cold entries at 70 C also
+cover the process crossings fs, 1.4 V, 0 C and sf, 1.6 V, 70 C.
 
-The filter's own rows are far less sensitive to vcm. From 0.75 to 0.95 V
-the trim search settles at every corner with a cutoff of 1.964 to
-2.034 MHz and a passband gain of -0.29 to -0.41 dB, the lowest gain being
-sf_cold at 0.95 V (run R14). At the crossings it settles for vcm from 0.8
-to 0.9 V (run R9). At fs, 1.4 V, 0 C the cutoff is 2.012 to 2.018 MHz at
-code 7, and at sf, 1.6 V, 70 C it is 1.989 to 1.994 MHz at code 12, with
-gain within -0.29 to -0.30 dB and no peaking over 0.0015 dB.
+The filter's own rows are far less sensitive to vcm. On the schematic
+before the core was drawn (run R14, ``signoff sim signoff/duntra.toml ac
+--corner C --samples 0 --at vcm_level=0.75,...,0.95``), the trim search settled
+at every corner from 0.75 to 0.95 V with a cutoff of 1.964 to 2.034 MHz and
+a passband gain of -0.29 to -0.41 dB. THD against vcm on the extracted
+transconductors is given below (run D5). It moves by less than 1 dB over
+the levels measured.
 
-THD against vcm is given below (run R8). It moves by about 1 dB over the
-levels measured, and at sf_cold it is lowest at 0.85 V.
-
-=========  =========  =========  =========  =========  =========
-Corner     0.75 V     0.80 V     0.85 V     0.90 V     0.95 V
-=========  =========  =========  =========  =========  =========
-tt         -47.1 dB   -47.8 dB   -48.0 dB   -48.1 dB   -48.2 dB
-sf_cold               -45.9 dB   -46.2 dB   -45.1 dB
-fs_hot                -50.0 dB   -50.6 dB   -50.9 dB
-=========  =========  =========  =========  =========  =========
+=========  =========  =========  =========
+Corner     0.80 V     0.85 V     0.90 V
+=========  =========  =========  =========
+tt         -46.4 dB   -46.6 dB   -46.7 dB
+sf_cold    -44.7 dB   -45.0 dB   -44.1 dB
+fs_hot     -48.6 dB   -49.2 dB   -49.4 dB
+=========  =========  =========  =========
 
 5. Headroom of the level-shifted load
 =====================================
@@ -250,32 +261,35 @@ fs_hot                -50.0 dB   -50.6 dB   -50.9 dB
 
 The input side of each transconductor drops Vsd1 + Vsd4, where
 Vsd1 = Vsg1 - Vgs3 and Vsd4 = Vsg4 - Vgs6. The walls of the stack and where
-each binds on the adopted sizing are listed below (run R1).
+each binds are listed below, from the headroom bench at 1.4 and 1.6 V,
+codes 0 and 31, 0 and 70 C (run S1). Saturation figures are margins,
+Vds - Vdsat - 50 mV, and g4 is its level above vss less 80 mV.
 
 =======================================  ==============================  =============
 Wall                                     Tightest case                   Worst figure
 =======================================  ==============================  =============
-M1 and M2 saturated                      fs_hot, 70 C, code 0, 1.6 V     33 mV (M1)
-M4 and M5 saturated                      fs_hot, 70 C, code 0, 1.6 V     7 mV (M4)
-Output cascode M5 saturated              sf_cold, 0 C, code 31, 1.4 V    18 mV
-Pair saturated                           sf_cold, 0 C, code 31, 1.4 V    69 mV
-Sink under g4 saturated                  sf_cold, 0 C, code 31, 1.4 V    68 mV
+M1 and M2 saturated                      fs_hot, 70 C, code 0, 1.6 V     32 mV (M1)
+M4 and M5 saturated                      fs_hot, 70 C, code 0, 1.6 V     2.5 mV (M4)
+Output cascode M5 saturated              sf_cold, 0 C, code 31, 1.4 V    17 mV
+Pair saturated                           sf_cold, 0 C, code 31, 1.4 V    64 mV
+Sink under g4 saturated                  sf_cold, 0 C, code 31, 1.4 V    66 mV
+Cascode gate g4 above its sink           sf_cold, 0 C, code 31, 1.4 V    109 mV
 Tail DAC saturated                       fs_hot, 0 C, code 31, 1.4 V     68 mV
-Input share within 2 %                   fs_hot, 70 C, code 0, 1.6 V     1.94 % high
-Copy within 2 %                          fs_hot, 70 C, code 0, 1.6 V     0.52 % high
+Input share within 2 %                   fs_hot, 70 C, code 0, 1.6 V     1.96 % high
+Copy within 2 %                          fs_hot, 70 C, code 0, 1.6 V     0.53 % high
 =======================================  ==============================  =============
 
-Saturation figures are margins, Vds - Vdsat - 50 mV. Between fs_hot, 70 C and sf_cold, 0 C at
-code 31 the diode drop Vsd1 moves from 0.222 to 0.420 V and Vsd4 from 0.212
-to 0.461 V (run R6).
+Between fs_hot, 70 C and sf_cold, 0 C at code 31 the diode drop Vsd1 moves
+from 0.222 to 0.420 V and Vsd4 from 0.212 to 0.461 V (run D2).
 
 5.2 Device table
 ----------------
 
 The operating point of gm3 in the filter at code 31 and each corner's own
-supply is given below (run R6). Voltages are in volts and margins in
-millivolts, and Vsg and Vsd are magnitudes. The follower columns give
-Vth - Vgs, which is positive in subthreshold.
+supply is given below (run D2, schematic, since an extracted netlist
+renumbers its devices). Voltages are in volts and margins in millivolts,
+and Vsg and Vsd are magnitudes. The follower columns give Vth - Vgs, which
+is positive in subthreshold.
 
 =========  ====  =====  =====  =====  =====  ==========  ==========  =====  ===========  =========
 Corner     Temp  Vsg1   Vsd1   Vsg4   Vsd4   XM3 below   XM6 below   Vgs9   Pair margin  M5 margin
@@ -287,38 +301,37 @@ ss_cold    70    0.876  0.305  0.661  0.327  53          441         0.657  357 
 ff_hot     0     0.961  0.339  0.728  0.356  62          424         0.630  512          333
 ff_hot     70    0.861  0.278  0.597  0.291  53          464         0.615  582          373
 sf_cold    0     0.984  0.420  0.789  0.461  62          409         0.625  119          73
-sf_cold    70    0.885  0.360  0.658  0.401  53          459         0.610  183          113
+sf_cold    70    0.885  0.360  0.657  0.400  53          459         0.610  183          115
 fs_hot     0     0.951  0.283  0.731  0.272  62          399         0.676  697          380
 fs_hot     70    0.850  0.222  0.600  0.212  53          447         0.662  763          421
 =========  ====  =====  =====  =====  =====  ==========  ==========  =====  ===========  =========
 
 The pair and M5 margins here are Vds - Vdsat without the 50 mV. XM3 sits 53
-to 63 mV and XM6 385 to 464 mV under its threshold at every corner, code
-and temperature of run R6. M1 and M4 sit within 10 mV of their thresholds
-at code 31 and further under at code 0.
+to 63 mV and XM6 386 to 464 mV under its threshold at every corner, code
+and temperature of run D2, so both followers are in subthreshold. At tt, M1 and M4
+sit within 5 mV of their thresholds at code 31 and further under at code 0.
 
 The junction currents of M1, M2, M4 and M5 ([ibs] and [ibd]) stay small
-because each forward-biased source is an inner strip. The largest is 1.1 nA
-(M5 source, sf_cold, 70 C, code 31), 0.022 % of its 5.0 uA drain current.
-At 0 C no junction carries more than 0.03 nA (run R6). The copy at sf,
-1.4 V, 70 C, code 31 is within 0.09 % and the share within 0.7 % in the
-headroom bench (run R1).
+because each forward-biased source is an inner strip. The largest is
+15.1 nA (M5 source, sf_cold, 70 C, code 31), 0.30 % of its 5.0 uA drain
+current, against 12.4 nA in the M4 source, so the copy moves by about
+0.05 %. At 0 C no junction carries more than 0.32 nA (run D2).
 
 5.3 Vertical PNP
 ----------------
 
 Each forward-biased p+ source also forms a vertical PNP with its n-well as
 base and the substrate as collector, which the MOS model does not hold. Its
-collector current is estimated from the kit's vertical PNP cells, whose
-saturation current scales with emitter perimeter at about 5.3e-19 A/um
-near 27 C (1.5e-18 A for the 0.68 um cell and 7.1e-18 A for the 3.4 um
-cell). The source of M1 has 33 um of perimeter, so Is is about 1.8e-17 A
-at 27 C and about 4e-15 A at 70 C (band gap 1.125 eV). With Vsd1 = 0.36 V
-at sf_cold, 70 C, code 31 the collector current is about
-4e-15 A x exp(0.36 / 0.0296) = 0.8 nA. The source of M4 has 8.6 um and
-Vsd4 = 0.40 V, which gives about 0.8 nA as well. At 1.6 V the stack is
-about 35 mV taller and both rise to about 3 nA. Against the 5 uA drain
-current this is under 0.1 %, so the PNP is left out of the netlist.
+collector current is estimated by hand from the kit's vertical PNP cells,
+whose saturation current scales with emitter perimeter at about
+5.3e-19 A/um near 27 C (1.5e-18 A for the 0.68 um cell and 7.1e-18 A for
+the 3.4 um cell). The sources of M1 have 33 um of perimeter, so Is is about
+1.8e-17 A at 27 C and about 4e-15 A at 70 C (band gap 1.125 eV). With
+Vsd1 = 0.36 V at sf_cold, 70 C, code 31 the collector current is about
+4e-15 A x exp(0.36 / 0.0296) = 0.8 nA. The sources of M4 have about 17 um
+and Vsd4 = 0.40 V, which gives about 1.5 nA. At 1.6 V the stack is about
+35 mV taller and both rise by about a factor of 3. Against the 5 uA drain
+current this is under 0.2 %, so the PNP is left out of the netlist.
 
 5.4 Headroom bench
 ------------------
@@ -326,34 +339,57 @@ current this is under 0.1 %, so the PNP is left out of the netlist.
 The headroom bench biases one transconductor from the project's own
 bias_gen and trim_dac (10 uA reference, trim pins through 1 kOhm) and sweeps
 the supply from 1.2 to 1.6 V at codes 0 and 31, with the inputs and output
-held at vcm. The figures per corner are given below (run R1). Each is the
-worse of 0 and 70 C, and the margins are the least over 1.4 to 1.6 V and
-both codes.
+held at vcm. The extracted ota has no device names to probe, so every
+device is read through a replica, a kit device of the same size whose four
+terminals are driven by voltage-controlled copies of the ota's node
+voltages. The replica sits at the device's bias without loading it.
+
+The kit's corner models shift the threshold by an amount computed from the
+instance's whole W, so a replica written with nf = 2 and one extracted
+finger differ at every corner but tt (4.1 % in the M4 current at fs_hot,
+70 C). The bench therefore carries two replica sets, one as the schematic
+writes each device and one of single fingers, compares each set's tail and
+output currents with the currents sensed at the ota's tail and output, and
+reads the closer set. It stops with an error when the closer set is more
+than 1 % off. The extracted runs choose the finger set and the schematic
+runs the schematic set. On the schematic, where the ota's own devices can
+still be probed, the replicas agree with them to within 3e-12 mV and
+2e-12 % over Vds, Vdsat, Vgs, Vth and Id of all ten devices at 1.4 and
+1.6 V, codes 0 and 31, at tt, fs_hot and sf_cold (run D7).
+
+The figures per corner are given below (run S1, extracted). The margins are
+the least over 1.4 to 1.6 V and both codes, at the corner's own
+temperature, and vdd_min_v is the worse of 0 and 70 C.
 
 =========  ==========  ==============  ============  ==================  ================
 Corner     vdd_min_v   pfet_margin_mv  m4_margin_mv  follower_margin_mv  Stacked rival
 =========  ==========  ==============  ============  ==================  ================
-tt         1.35        64.9            95.2          52.9                no good supply
-ss_cold    1.35        64.4            99.6          52.6                no good supply
-ff_hot     1.35        65.0            89.8          53.2                no good supply
-sf_cold    1.39        17.6            181.9         53.1                no good supply
-fs_hot     1.30        6.6             6.6           52.7                no good supply
+tt         1.35        81.4            149.3         58.6                no good supply
+ss_cold    1.35        64.2            185.0         61.6                no good supply
+ff_hot     1.35        89.4            89.9          53.2                no good supply
+sf_cold    1.39        17.1            272.8         62.1                no good supply
+fs_hot     1.30        2.5             2.5           52.7                no good supply
 =========  ==========  ==============  ============  ==================  ================
 
-The project's rows on these margins are judged at each corner's own
-temperature, where tt reads 81.4 mV of pfet margin and 58.6 mV of follower
-margin. The stacked-diode rival, with the same pair and pfet sizes, finds no
-good supply up to 1.6 V at any corner.
+The stacked-diode rival, with the same pair and pfet sizes, finds no good
+supply up to 1.6 V at any corner. The extracted and schematic figures of
+the same bench agree within 0.5 mV at tt and within 4.2 mV elsewhere (M4
+margin at fs_hot, 70 C, 2.5 mV extracted against 6.6 mV on the schematic),
+because the per-W threshold shift of the kit's models tells single fingers
+from whole devices (run D8).
 
 5.5 Sizings tried
 -----------------
 
 Every sizing tried on this load is listed below with vdd_min_v at tt,
 ss_cold, ff_hot, sf_cold and fs_hot in that order, the worse of 0 and 70 C.
-All share the finger plan of section 1 and the 7/8 pair. Sizing 1 was run
-as R1 on its own netlist (run R12). The capacitors do not enter the
-headroom bench, so sizings 2 to 2b are the columns of run R7 at their vcm,
-and sizing 3 is run R1.
+All share the finger plan of section 1 and the 7/8 pair. Sizings 1 to 3
+were run on the schematic before the core was drawn, with junction areas
+from the planned fingers and C1 = 27 units. Sizing 1 is run R12 (its own
+netlist), sizings 2 to 2b are the columns of run R7 at their vcm, and
+sizing 3 is run R1, all with ``signoff sim signoff/duntra.toml headroom
+--corner C`` and, for R7, ``--at vcm=0.80,...,0.88``. Sizing 4 is the
+drawn design.
 
 =====  ==========================================  ========================  ======================================
 No.    Sizing                                      vdd_min_v (V)             Outcome
@@ -364,39 +400,128 @@ No.    Sizing                                      vdd_min_v (V)             Out
                                                                              1.6 V
 2a     as 2 with vcm 0.83                          1.33 1.33 1.33 1.37 1.61  the same share wall
 2b     as 2 with vcm 0.86                          1.35 1.36 1.35 1.40 1.31  met, 8 mV of M5 margin at sf_cold
-3      as 2 with vcm 0.85, adopted                 1.35 1.35 1.35 1.39 1.30  met at every corner (section 5.4)
+3      as 2 with vcm 0.85                          1.35 1.35 1.35 1.39 1.30  met at every corner
+4      as 3, drawn, extracted, C1 = 28 units       1.35 1.35 1.35 1.39 1.30  met at every corner (run S1)
 =====  ==========================================  ========================  ======================================
 
 Sizing 1 also missed the range with the first cut's capacitors (code 31 at
 ss_cold, 70 C, 1.933 MHz). The capacitor level and ratio were then trimmed
-in four steps against ff_hot and ss_cold (range bench) and a magnitude fit
-at tt (section 6) before sizing 3.
+in steps against ff_hot and ss_cold (range bench) and a magnitude fit at tt
+before sizing 3.
 
 6. Pole quality factor
 ======================
 
-C1/C2 = 27/9 was set from a least-squares fit of ``|H(lp)|^2`` to a
-second-order magnitude over 0.1 to 1.5 times the -3 dB frequency, at tt and
-codes 7 to 9. The fit reads Q = 0.703 there (f0 1.97 MHz at code 8). At the
-trimmed code of each other corner it reads 0.687 (ss_cold), 0.723
-(ff_hot), 0.707 (sf_cold) and 0.700 (fs_hot). It returns 0.707, 0.8 and 0.6
-exactly on ideal biquads of those Q. The fit is a design script outside the
-sign-off benches. The q figure of the ac bench, which reads Q where lp lags
-90 degrees, gives 0.81 at tt on the same circuit (run R3). The ratio sits
-above the ideal 2 because the transconductors' excess phase raises Q. The
-stability bench, with its own tail currents of 2.8 and 9.9 uA, reads an
-excess phase at 2 MHz of -11 degrees at the low current and -4.5 degrees
-at the high one (run R15).
+C1/C2 is set from the q figure of the ac bench, a least-squares fit of
+``|H(lp)|^2`` to a second-order magnitude over 0.1 to 1.5 times the -3 dB
+frequency. The extracted parasitics raise Q by about 4 % over the
+schematic (0.716 against 0.685 at tt, and 0.719 against 0.689 at sf_cold,
+runs S1 and D10), so the ratio was set on the extracted transconductors.
+The trials are given below (run D6).
 
-7. Bias generator and output buffer
-===================================
+==========  ==========  ===========  ==========================
+C1 units    tt code     q at tt      Code 31, ss_cold, 70 C
+==========  ==========  ===========  ==========================
+27          8           0.736        not run
+28          9           0.716        2.299 MHz
+29          11          0.697        2.209 MHz
+==========  ==========  ===========  ==========================
 
-The bias generator is unchanged. Its 40 reference units set Iu = 0.25 uA,
-and four units feed the series-parallel divider that gives the follower
-sinks 31 nA. The buffer's 56 sink units carry 14 uA.
+28 units keep q_typical 0.026 under its upper limit and the code-31 row
+4.5 % over its limit, where 29 units would leave it 0.4 % over. The ratio
+sits above the ideal 2 because the transconductors' excess phase and gate
+capacitance raise Q.
 
-8. Design failures
+7. Level-shifter loops
+======================
+
+Each follower closes a loop through its diode (d1 to g1 through XM3, d4 to
+g4 through XM6). Phase margins by double injection at the pfet gates are
+given below, with the low-frequency loop gain and the unity-gain frequency
+(run D3, extracted). The probed ota is written at run time from the netlist
+that signoff hands over, so it follows any sizing and the extracted
+parasitics.
+
+=========  ====  ======================  ======================
+Corner     Code  d1-g1 loop              d4-g4 loop
+=========  ====  ======================  ======================
+tt         0     7.5 dB, 3.8 MHz, 125    6.1 dB, 4.3 MHz, 135
+tt         31    7.2 dB, 12.2 MHz, 126   5.8 dB, 14.3 MHz, 140
+ss_cold    0     7.2 dB, 3.8 MHz, 125    5.6 dB, 4.2 MHz, 137
+ss_cold    31    6.9 dB, 12.3 MHz, 126   5.2 dB, 13.5 MHz, 142
+ff_hot     0     7.8 dB, 3.8 MHz, 126    6.4 dB, 4.3 MHz, 134
+ff_hot     31    7.5 dB, 11.8 MHz, 126   6.3 dB, 14.5 MHz, 139
+sf_cold    0     6.6 dB, 3.7 MHz, 129    4.7 dB, 3.8 MHz, 141
+sf_cold    31    6.2 dB, 11.3 MHz, 130   4.1 dB, 10.7 MHz, 148
+fs_hot     0     7.9 dB, 3.8 MHz, 124    6.2 dB, 4.0 MHz, 134
+fs_hot     31    7.8 dB, 12.0 MHz, 124   6.6 dB, 14.4 MHz, 137
+=========  ====  ======================  ======================
+
+Each entry gives the loop gain, the unity-gain frequency and the phase
+margin in degrees. The level_shift_loops row steps 0.3 nA with a 10 ns edge
+into g1 and into g4 at codes 0 and 31. A step into a follower's source node
+first jumps through the bypass capacitor and then settles with no ringing,
+so the textbook overshoot (peak over final value) reads over 100 % on a
+well-damped loop. The bench therefore reads the swing back past the final
+value after the largest excursion, as a share of that excursion, which
+equals the usual overshoot on a second-order step. It reads 0 % at every
+corner (run S1), and the transconductance peaks by at most 0.034 dB up to
+20 MHz.
+
+8. Drawn core
+=============
+
+The core is drawn by ``layout/ota.tcl``, a Magic script that calls the
+kit's device generators. The pair sits in deep n-well with its p-well ring
+on tail, the mirror pair and the cascode pair each in one n-well with a
+tap ring on d1 and d4, and each matched row has dummies at its ends. Ports
+and the nets d1, g1, d4, g4 and d2 are labelled on metal, so benches probe
+them in the extracted netlist. The drawn core alone gives the figures
+below (run S2).
+
+====================================  ==============================
+Check                                 Result
+====================================  ==============================
+DRC, KLayout deck and Magic full      zero errors
+LVS against ``spice/ota.sp``          match
+Area                                  3175 um^2
+Extracted wiring capacitance          317.8 fF
+level_shift_loops_drawn               0 % at every corner
+Planted fault bypass_plate_on_d2      fails LVS
+====================================  ==============================
+
+The extracted transconductors raise the cutoff at a fixed code by about
+2.4 % against the schematic (code 10 at tt, 2.051 against 2.003 MHz, runs
+D1 and D10) and Q by about 4 %, so tt trims at code 9 extracted and at
+code 10 on the schematic. The picture of
+the core is ``doc/ota_layout.png``, written by ``make png``.
+
+9. Range crossings
 ==================
+
+The shortest bench of each block was run once at the crossings of the
+specified ranges, outside CI (run D9): slow and cold, fast and hot at
+1.4 V, ss with low passives, ff with high passives at 1.6 V and 70 C, sf at
+1.6 V and 70 C and fs at 1.4 V and 0 C. The range bench (filter top with
+bias generator, DAC and buffer) and the headroom bench (ota) met every row
+at every crossing. The table is the Duntra range crossings page, written by
+``make crossings``.
+
+10. Bias generator and output buffer
+====================================
+
+The bias generator is unchanged from the first cut. Its 40 reference units
+set Iu = 0.25 uA, and four units feed the series-parallel divider that
+gives the follower sinks 31 nA. The buffer's 56 sink units carry 14 uA.
+The planted circuit fault sink_divider_one_unit ties the source of the
+second unit of the divider's series pair to the split node, so the sinks
+get 1/16 of the feed instead of 1/31. The follower current nearly doubles,
+M4 leaves saturation at fs_hot, 70 C, code 0, 1.6 V, and the headroom row
+fails there. The faults check of run S1 catches it. The patched copy reads 1.61 V at
+fs_hot, 70 C with an M4 margin of -15.7 mV, against 1.26 V clean (run D11).
+
+11. Design failures
+===================
 
 Each failure met so far is listed with its cause and fix.
 
@@ -407,28 +532,43 @@ Each failure met so far is listed with its cause and fix.
    * - Failure
      - Cause
      - Fix
-   * - With the kit's pw2dn cell on the pair's tail, the operating point put
-       the tail 60 mV above vdd with the pair off and 16 uA flowing from
-       nowhere into the held output.
+   * - With the kit's pw2dn cell on the pair's tail, the operating point
+       was false. The schematic put the tail 60 mV above vdd with the pair
+       off, and the filter at tt drew about twice its supply current.
      - The kit's diode cells have a series resistance of 900e-12 ohm
-       divided by the area in um^2, a few picohm at these areas. A node on the anode then
-       carries floating-point errors of tens of microamps, and a dc sweep of
-       the cell alone reads its current in steps of 7.6 uA.
+       divided by the area in um^2, a few picohm at these areas. A node on
+       the anode then carries floating-point errors of tens of microamps.
      - The two p-well to deep n-well junctions, whose anodes are signal
        nodes, are held as capacitors at their reverse bias. The n-well
        diodes keep the kit cell, because their anodes are on vss.
    * - The buffer's pw2dn diode, left out of the first cut, was said to
        break current balance at out by up to 1 uA.
      - Either the cause above, or anode and cathode swapped. Swapped, the
-       diode conducts 1.1 uA at 1.5 V and 0 C and 0.16 mA at 70 C. The
-       first cut's netlist line was not kept, so which one it was is not
-       known.
+       diode conducts 1.1 uA at 1.5 V and 0 C. The first cut's netlist
+       line was not kept, so which one it was is not known.
      - The junction is held as 27 fF from out to vdd.
    * - ngspice stopped with "unknown subckt" on the n-well diodes.
      - The kit's combined models, which the sign-off loads, have no ps2nw
        cell. The same junction is the parasitic pd2nw cell there, and the
        cells take area and perim, not pj.
      - The wells use the pd2nw cell with area and perim.
+   * - LVS of the drawn core failed with the well diodes in the ota
+       schematic ("0 in the layout, 1 in the schematic").
+     - Magic extracts a well only as area capacitance, never as a diode
+       device, so no drawn cell can hold these junctions.
+     - The junctions moved to ``ota_wells`` beside every ota, and the ota
+       gained d1 and d4 as ports.
+   * - The headroom bench gave no value on the extracted ota.
+     - The extracted netlist renumbers its devices per finger, so the
+       bench's device probes did not exist.
+     - Every device is read through a replica driven by copies of the
+       ota's node voltages (section 5.4).
+   * - Replicas written as in the schematic gave false fails of 1.61 V at
+       ss_cold, sf_cold and fs_hot on the extracted ota.
+     - The kit's corner threshold shift depends on the instance's whole W,
+       so one extracted finger and a whole device differ away from tt.
+     - A second replica set of single fingers, chosen by the sensed tail
+       and output currents.
    * - Tail DAC out of saturation at code 31 and 1.4 V (sizing 1).
      - An Iu of 0.333 uA put 13 uA into the tail at code 31, so the 7/8
        pair's Vgs left the DAC too little drain voltage.
@@ -444,6 +584,19 @@ Each failure met so far is listed with its cause and fix.
        sf_cold, mostly through the weakly inverted pfets' temperature
        coefficient.
      - Wells on d1 and d4, the 7/8 pair and a subthreshold XM3 (section 5).
+   * - Q of 0.736 at tt once the transconductors ran extracted.
+     - The extracted wiring and well capacitance add excess phase.
+     - C1 from 27 to 28 units, set on the extracted netlist (section 6).
+   * - The loop-step row read over 100 % overshoot on a loop with about
+       125 degrees of margin.
+     - A current step into a follower's source jumps through the bypass
+       capacitor and then decays, so the peak exceeds the final value
+       without any ringing.
+     - Overshoot is read as the swing back past the final value (section 7).
+   * - The planted follower-bulk fault no longer reached the simulation.
+     - Once the ota runs extracted, an edit of its schematic changes only
+       the LVS reference, not the simulated netlist.
+     - The circuit fault moved to the bias generator (section 10).
    * - Passband gain spread and THD over mismatch with 8/0.25 mirror pfets.
      - The copy error unbalances the pair.
      - Mirror pfets 32/1 with a bypass capacitor.
@@ -464,6 +617,16 @@ Each failure met so far is listed with its cause and fix.
        over devices built the path ``@m.xdut.xgm3.``.
      - The path is built as a string with ``set`` and then read through the
        variable.
-   * - Trim search settled on a code whose cutoff had collapsed.
-     - The search checked only that the cutoff rises from code 0 to code 31.
-     - none yet in the search. The cutoff rows fail such a code.
+   * - The range bench could print the previous code's cutoff after a
+       failed measurement.
+     - ngspice's ``let`` of a missing vector is silent, and a failed
+       measurement keeps its old value.
+     - The response measurement removes the cutoff before each code, and
+       the range bench fails when none is left.
+   * - A bench option given with ``--at`` was overridden by the deck's own
+       ``.param`` on the first parse but not after ``alterparam`` and
+       ``reset``.
+     - signoff writes the option's ``.param`` ahead of the deck's, and the
+       two orders of evaluation differ.
+     - No judged figure depends on such an option. The replica comparison
+       is a design bench of its own.
