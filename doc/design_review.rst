@@ -21,10 +21,9 @@ design notes.
 
 Findings 1 to 10 come from the first reading of the plan, findings 11 and 12
 from a second reading, and findings 13 to 29 from the review of the first cut.
-Where the fix of a later finding belongs to the redesign of the transconductor
-load, the table points to the design notes. Every measurement repair in the
-table has at least one named test case that fails on the measurement that it
-replaced. All findings are listed in the following table.
+Every measurement repair in the table has at least one named test case that
+fails on the measurement that it replaced. All findings are listed in the
+following table.
 
 .. list-table::
    :header-rows: 1
@@ -59,17 +58,17 @@ replaced. All findings are listed in the following table.
      - fs_hot runs at 1.6 V. Both walls are named with their conditions, and
        saturation must hold across the whole supply sweep. A window that no
        sizing closes is recorded in the design notes and its rows stay open.
-     - headroom row at sf_cold and fs_hot for codes 0 and 31. The run at the
-       crossings of the ranges is not built yet and is listed as open.
+     - headroom row at sf_cold and fs_hot for codes 0 and 31, at 0 and 70 C,
+       and the range crossings page of the design
    * - 3
      - With tt trimmed at mid-range, code 31 at ss, 70 C with high capacitance
        reaches only 1.91 to 2.01 MHz against the 2.2 MHz that the code-31 row
        asks for. Code 0 at ff, 0 C has margin.
      - serious
-     - K = 12 fixed units and Iu = 0.25 uA, chosen from the cutoff measured
-       against code at tt, 0 C and 70 C. tt trims at code 11, and code 31 at
-       ss_cold, 70 C reaches 2.33 MHz (run S1 of the design notes,
-       schematic).
+     - K = 10 fixed units and Iu = 0.25 uA, chosen from the cutoff measured
+       against code at tt, 0 C and 70 C. tt trims at code 9, and code 31 at
+       ss_cold, 70 C reaches 2.299 MHz (run S1 of the design notes,
+       extracted transconductors).
      - cutoff_code0 and cutoff_code31 rows at 0 and 70 C at every corner, the
        cutoff-against-code table in the design notes
    * - 4
@@ -92,7 +91,8 @@ replaced. All findings are listed in the following table.
        current is within 2 % of half the tail, and the pair, tail and sinks
        are saturated. The lowest good supply is the one from which every
        point up to 1.6 V is good.
-     - headroom row, the planted follower-bulk fault, the vdd_min tests
+     - headroom row, the planted fault sink_divider_one_unit, which starves
+       M4 through a doubled follower current, the vdd_min tests
    * - 6
      - Q read at the output includes the buffer's pole at 8 to 22 MHz, which
        adds 5 to 14 degrees at 2 MHz, so a true Butterworth core reads a Q of
@@ -122,9 +122,9 @@ replaced. All findings are listed in the following table.
        about 13 mV of offset sigma and the output about 19 mV, against the
        5 mV stretch row, which needs about 45 um2 per mirror pfet.
      - moderate
-     - The mirror pfets are 32 um2 each (32/1), which holds the copy error to
-       about 2.2 % sigma (earlier session, schematic). The offset sigma is 4.78 mV over 30 samples (run S1 of
-       the design notes, schematic).
+     - The mirror pfets are 32 um2 each (32/1). The offset sigma is 3.15 mV
+       over 30 samples (run S1 of the design notes, extracted
+       transconductors).
      - offset_sigma stretch row, 30 fixed-seed samples
    * - 10
      - Large mirror pfets need bypass capacitors of about 1.6 pF, which charge
@@ -146,9 +146,8 @@ replaced. All findings are listed in the following table.
      - A supply counts as good only when M1, M2, M4 and M5 also keep
        Vsd >= Vdsat + 50 mV at both tail currents. The bench prints each
        margin at 1.4 and 1.6 V.
-     - headroom row, which now fails at fs_hot on the M1 and M4 margins, and
-       the project's own row pfet_saturation, which judges the least pfet
-       margin on its own and is open at fs_hot and sf_cold
+     - headroom row, and the project's own row pfet_saturation, which judges
+       the least pfet margin on its own (met, least 2.5 mV at fs_hot, run S1)
    * - 12
      - The wall table left out the saturation of the cascode diode M4, which
        needs Vsg4 - Vgs6 >= Vdsat4. With M6 sized like M3, Vsd4 is about
@@ -157,12 +156,12 @@ replaced. All findings are listed in the following table.
        1.4 V.
      - serious
      - The M4 margin is a wall of its own in the headroom bench. M6 is sized
-       apart from M3 (40/0.15 against 0.42/8), which lowers Vgs6 by about
-       0.3 V and lifts Vsd4 above Vsd1 at every corner (run S4 of the design
-       notes, schematic).
-     - headroom row, the project's own row cascode_diode_saturation, the
-       device table in the design notes. The wall still fails at fs_hot,
-       code 0, 1.6 V by 12 mV (run S1, schematic) and is listed as open.
+       apart from M3 (100/0.15 against 4.2/8), which lowers Vgs6 by about
+       0.2 V against Vgs3, and the well on d4 lowers Vsg4 where Vsd4 is
+       largest.
+     - headroom row, the project's own row cascode_diode_saturation (met,
+       2.5 mV at fs_hot, 70 C, code 0, 1.6 V, run S1), the device table in
+       the design notes
    * - 13
      - At sf_cold the stack Vsd1 + Vsd4 reaches about 1.0 V at 1.4 V and the
        filter cannot be trimmed. From fs_hot at code 0 and 1.6 V to sf_cold at code
@@ -171,7 +170,11 @@ replaced. All findings are listed in the following table.
        -2.5 mV/K against -0.6 and -1.3 mV/K for the followers. 108 sizings of M1,
        M3 and the sink left the Vsd1 spread between 385 and 420 mV.
      - serious
-     - See the design notes.
+     - Each diode pair sits in an n-well tied to its own diode node (M1 and
+       M2 on d1, M4 and M5 on d4), which lowers |Vth| where Vsd is largest,
+       with a strongly inverted 7/8 lvt pair and a subthreshold XM3. The
+       filter trims at every corner and the headroom row reads 1.26 to
+       1.39 V (run S1, extracted transconductors).
      - headroom, pfet_saturation and cascode_diode_saturation rows at every
        corner, every filter row at sf_cold
    * - 14
@@ -179,7 +182,9 @@ replaced. All findings are listed in the following table.
        margin. The pair's output conductance (about 7 %/V) times d4 - out moves the
        share of the tail to 2.3 % at 1.6 V and code 0.
      - serious
-     - See the design notes.
+     - The share condition stays. The strongly inverted 7/8 pair and vcm at
+       0.85 V bring the share to 1.96 % at fs_hot, 70 C, code 0, 1.6 V (run
+       S1), which sets the lower edge of the vcm window.
      - headroom row at ff_hot and fs_hot
    * - 15
      - The stability bench took the highest \|gm\| up to 1 GHz. The \|gm\| of a
@@ -229,24 +234,29 @@ replaced. All findings are listed in the following table.
        subthreshold as the specification requires. A subthreshold XM3 raises Vsd1
        at sf_cold and code 31 by about 94 mV.
      - serious
-     - See the design notes.
-     - follower_subthreshold row of the project's own, device table
+     - XM3 is 4.2/8 and sits 53 to 63 mV under its threshold at every corner,
+       code and temperature, XM6 386 to 464 mV. The d1 well brings the
+       raised Vsd1 back down.
+     - follower_subthreshold row of the project's own (least 52.7 mV, run
+       S1), device table
    * - 19
      - A vcm of 0.8 V has no window on the walls of the plan. The tail needs
        vcm >= 0.81 V with a slow nfet and cold (fs at 1.4 V and 0 C is worse than
        ss_cold), and M5 needs vcm <= 0.78 V at sf_cold and code 31 with the first
        cut's Vsd1.
      - serious
-     - See the design notes.
-     - headroom row, crossings table
+     - The d1 well lowers Vsd1 at sf_cold and opens a window of 0.84 to
+       0.86 V on the extracted transconductors, measured at all five corners
+       at 0 and 70 C. vcm is 0.85 V.
+     - headroom row, vcm table of the design notes, range crossings page
    * - 20
      - The headroom and stability benches fed the ota 2.8 and 9.9 uA from ideal
        sources, 6 % under the filter's code-31 tail.
      - moderate
      - The stability bench takes its tail and follower-sink bias from the
        project's bias_gen and trim_dac at codes 0 and 31, with a 10 uA reference
-       and the trim pins driven through 1 kOhm. The headroom bench follows with
-       the load redesign (see the design notes).
+       and the trim pins driven through 1 kOhm. The headroom bench takes its
+       bias the same way.
      - mirror_stability, level_shift_loops and headroom rows
    * - 21
      - The trim search checked only that the cutoff rises from code 0 to code
@@ -267,27 +277,37 @@ replaced. All findings are listed in the following table.
        ota's internal wire loads and the MIM bottom plates are missing from the
        schematic.
      - moderate
-     - See the design notes.
-     - every row, the extracted core
+     - The core is drawn, so its wiring and MIM plates come from the
+       extraction. The well junctions that Magic does not extract sit beside
+       every ota in ota_wells, the n-well diodes as the kit's pd2nw cell and
+       the p-well junctions of the pair and the buffer as their capacitance,
+       because the kit's pw2dn cell gives a false operating point off
+       ground.
+     - every row, on the extracted core
    * - 23
      - A 20 MHz bandwidth budget conflicts with the fs_hot M4 wall once the well
        sits on d4 (10 to 14 MHz at code 0 for M6 from 100/0.15 to 40/0.15), and it
        is not what the filter feels.
      - moderate
-     - See the design notes.
+     - Budget dropped. C1/C2 is set from the magnitude Q at tt on the
+       extracted transconductors. The loops keep 123 to 148 degrees of phase
+       margin (design notes, loop table).
      - q_typical and peaking rows
    * - 24
      - The forward junction current of a well on its diode node is 30 times
        larger at sf, 1.6 V and 70 C (13 nA by hand for M4) than at sf_cold.
      - moderate
-     - See the design notes.
+     - Checked hot and cold with the drawn junction areas. The largest
+       junction current is 15.1 nA in the M5 source at sf_cold, 70 C, code
+       31, 0.30 % of its drain current (design notes, device table).
      - design notes, device table
    * - 25
      - With the sinks lowered to 13 nA at code 0, a variant that was tried, the
        bypass capacitor of g1 slews about 0.75 V and g4 settles in about 70 us
        against the 100 us limit.
      - moderate
-     - See the design notes.
+     - The sinks stay at a fixed 31 nA. The filter settles within 37.6 us at
+       every corner and both codes (run S1).
      - startup row at codes 0 and 31
    * - 26
      - Integrated noise is about 145 uVrms, 1.4 times the plan's estimate,
@@ -295,7 +315,8 @@ replaced. All findings are listed in the following table.
        strongly inverted pair also raises the mirror's share of the offset to
        about 6 mV at out.
      - minor
-     - See the design notes.
+     - Budgets corrected. The noise is 144.6 uVrms at tt and the offset sigma
+       3.15 mV (run S1).
      - noise row, offset_sigma stretch row
    * - 27
      - With wells on both diode nodes at sf, 1.4 V, 70 C and code 31, a case
@@ -304,7 +325,9 @@ replaced. All findings are listed in the following table.
        against the 2 % test, gm is 2.2 % low and lp is 7 mV off. With the trial's
        junction areas corrected the copy is still 2.25 % off.
      - moderate
-     - See the design notes.
+     - Junction areas come from the drawn fingers, with the mirror sources on
+       inner strips only. At sf, 1.4 V, 70 C, code 31 the copy holds within
+       2 % and the headroom row reads 1.35 V (run S1).
      - headroom row at 70 C, cutoff_code31 row at 70 C
    * - 28
      - The n-well to substrate diodes of the wells (about 50 fF on d1 and 15 fF
@@ -312,12 +335,16 @@ replaced. All findings are listed in the following table.
        about 0.7 to 1 degree of excess phase at 2 MHz and code 0, and raise Q by
        about 1.3 %.
      - minor
-     - See the design notes.
+     - Both diodes sit in ota_wells with the drawn area and perimeter (47 fF
+       on d1 and 25 fF on d4 at zero bias). An extracted run counts their
+       area part twice, on the side of more excess phase.
      - q_typical and peaking rows, the extracted core
    * - 29
      - The window margins of the trial were taken with a 9.9 uA tail at code
        31, but the range needs about 16 uA with the 7/8 pair, which cuts the
        sf_cold margins of M5, the g4 sink and the pair by about 35 to 40 mV.
      - moderate
-     - See the design notes.
-     - headroom row, crossings table
+     - The walls and the vcm window are measured at the final unit current
+       (tail of 10.25 uA at code 31), with the ota benches fed by the
+       project's own bias generator and DAC.
+     - headroom row, range crossings page
