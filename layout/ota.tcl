@@ -149,28 +149,47 @@ proc short_dummy {x y w length type} {
             [expr {$x + $reach}] [expr {$top + 0.115}]
 }
 
+# Matched row centred on x = 0 with a one-finger dummy at each end. Returns
+# the dummies' offset and the row's half length over the dummies.
+proc matched_row {name type w length fingers y} {
+    device $name         $type w $w l $length nf $fingers
+    device ${name}_left  $type w $w l $length nf 1 viagl 100
+    device ${name}_right $type w $w l $length nf 1 viagr 100
+    lassign [half $name] row_half_width row_half_height
+    lassign [half ${name}_left] dummy_half_width dummy_half_height
+    set dummy_x [expr {$row_half_width + $dummy_half_width}]
+    place $name 0 $y
+    place ${name}_left  [expr {-$dummy_x}] $y
+    place ${name}_right $dummy_x $y
+    return [list $dummy_x [expr {$dummy_x + $dummy_half_width}]]
+}
+
+# Shorts both dummies of a row and ties them to the well bar at bar_y
+proc tie_dummies {dummy_x row_end y bar_y w length type} {
+    foreach side {-1 1} {
+        set x [expr {$side * $dummy_x}]
+        short_dummy $x $y $w $length $type
+        foreach k {0 1} {
+            cut via1 [stripe $x $length 1 $k] $bar_y
+        }
+        set outer [stripe $x $length 1 [expr {$side > 0 ? 1 : 0}]]
+        hbar m1 $outer [expr {$side * $row_end}] $y 0.3
+    }
+}
+
 # ----------------------------------------------------------------------------
 # Input pair in deep n-well
 # ----------------------------------------------------------------------------
 
 set pair_fw [expr {$pair_w / $pair_nf}]
 set pair_fingers [expr {2 * $pair_nf}]
-device pair      nfet_01v8_lvt w $pair_fw l $pair_l nf $pair_fingers
-device pair_left nfet_01v8_lvt w $pair_fw l $pair_l nf 1 viagl 100
-device pair_right nfet_01v8_lvt w $pair_fw l $pair_l nf 1 viagr 100
-
+lassign [matched_row pair nfet_01v8_lvt $pair_fw $pair_l $pair_fingers $pair_y] dummy_x row_end
 lassign [half pair] pair_half_width pair_half_height
-lassign [half pair_left] dummy_half_width dummy_half_height
-set dummy_x [expr {$pair_half_width + $dummy_half_width}]
-place pair 0 $pair_y
-place pair_left  [expr {-$dummy_x}] $pair_y
-place pair_right $dummy_x $pair_y
 
 # Stripes in the order A B B A
 set pair_stripes {d4 tail out tail d4}
 if {[llength $pair_stripes] != $pair_fingers + 1} { error "pair stripes do not fit $pair_fingers fingers" }
 array set bar_y [list tail [expr {$pair_y - 1.0}] d4 $pair_y out [expr {$pair_y + 1.0}]]
-set row_end [expr {$dummy_x + $dummy_half_width}]
 hbar m2 [expr {-$row_end}] $row_end $bar_y(tail) 0.32
 hbar m2 [stripe 0 $pair_l $pair_fingers 0] [stripe 0 $pair_l $pair_fingers $pair_fingers] $bar_y(d4) 0.32
 hbar m2 [stripe 0 $pair_l $pair_fingers 2] $trunk(out) $bar_y(out) 0.32
@@ -183,15 +202,7 @@ tap d4 $bar_y(d4)
 tap out $bar_y(out)
 
 # Dummies and the p-well ring sit on tail
-foreach side {-1 1} {
-    set x [expr {$side * $dummy_x}]
-    short_dummy $x $pair_y $pair_fw $pair_l nfet
-    foreach k {0 1} {
-        cut via1 [stripe $x $pair_l 1 $k] $bar_y(tail)
-    }
-    set outer [stripe $x $pair_l 1 [expr {$side > 0 ? 1 : 0}]]
-    hbar m1 $outer [expr {$side * $row_end}] $pair_y 0.3
-}
+tie_dummies $dummy_x $row_end $pair_y $bar_y(tail) $pair_fw $pair_l nfet
 
 # Inner fingers on inn, outer ones on inp
 set pair_gate [gate_y $pair_y $pair_fw nfet]
@@ -353,18 +364,9 @@ set mirror_fw [expr {$mirror_w / $mirror_nf}]
 set fingers [expr {2 * $mirror_nf}]
 set mirror_stripes {d1 vdd d2 vdd d1 vdd d2 vdd d1}
 if {[llength $mirror_stripes] != $fingers + 1} { error "mirror stripes do not fit $fingers fingers" }
-device mirror        pfet_01v8 w $mirror_fw l $mirror_l nf $fingers
-device mirror_left   pfet_01v8 w $mirror_fw l $mirror_l nf 1 viagl 100
-device mirror_right  pfet_01v8 w $mirror_fw l $mirror_l nf 1 viagr 100
-lassign [half mirror] mirror_half_width mirror_half_height
-lassign [half mirror_left] dummy_half_width dummy_half_height
-set dummy_x [expr {$mirror_half_width + $dummy_half_width}]
-place mirror 0 $mirror_y
-place mirror_left  [expr {-$dummy_x}] $mirror_y
-place mirror_right $dummy_x $mirror_y
+lassign [matched_row mirror pfet_01v8 $mirror_fw $mirror_l $fingers $mirror_y] dummy_x row_end
 
 array set bar_y [list vdd [expr {$mirror_y - 2.5}] d1 $mirror_y d2 [expr {$mirror_y + 2.5}]]
-set row_end [expr {$dummy_x + $dummy_half_width}]
 foreach net {vdd d1 d2} {
     hbar m2 [expr {-$row_end}] $row_end $bar_y($net) 0.32
     tap $net $bar_y($net)
@@ -380,15 +382,7 @@ hbar m1 [expr {[finger 0 $mirror_l $fingers 0] - $mirror_l / 2.0 + 0.02}] \
         [expr {[finger 0 $mirror_l $fingers [expr {$fingers - 1}]] + $mirror_l / 2.0 - 0.02}] $top 0.23
 tap_low g1 $top
 
-foreach side {-1 1} {
-    set x [expr {$side * $dummy_x}]
-    short_dummy $x $mirror_y $mirror_fw $mirror_l pfet
-    foreach k {0 1} {
-        cut via1 [stripe $x $mirror_l 1 $k] $bar_y(d1)
-    }
-    set outer [stripe $x $mirror_l 1 [expr {$side > 0 ? 1 : 0}]]
-    hbar m1 $outer [expr {$side * $row_end}] $bar_y(d1) 0.3
-}
+tie_dummies $dummy_x $row_end $mirror_y $bar_y(d1) $mirror_fw $mirror_l pfet
 
 # ----------------------------------------------------------------------------
 # Bypass capacitors
