@@ -1,6 +1,6 @@
 # Duntra
 
-Duntra is a trimmable second-order Butterworth gm-C low-pass filter with a 2 MHz cutoff, for the baseband channel of a low-IF receiver on SKY130. It runs from 1.4 to 1.6 V over 0 to 70 °C and drives the 2 pF sampling capacitor of the next stage. Four identical transconductors form a two-integrator loop. Each is an NMOS pair with a level-shifted cascode PMOS mirror load, in which source followers drive the gates of the diode and cascode pfets so that the input side drops two saturation voltages instead of two gate voltages. A 5-bit current DAC scales all four tail currents together to trim the cutoff, and a source follower buffers the output.
+Duntra is a trimmable second-order Butterworth gm-C low-pass filter with a 2 MHz cutoff, for the baseband channel of a low-IF receiver on SKY130. It runs from 1.4 to 1.6 V over 0 to 70 °C and drives the 2 pF sampling capacitor of the next stage. Four identical transconductors form a two-integrator loop. Each is an NMOS pair with a level-shifted cascode PMOS mirror load, in which source followers drive the gates of the diode and cascode pfets so that the input side drops two saturation voltages instead of two gate voltages. Each diode pair sits in an n-well tied to its own diode node, which lowers the pfet threshold where the drop is largest and so holds the level shift over process and temperature. A 5-bit current DAC scales all four tail currents together to trim the cutoff, and a source follower buffers the output.
 
 ## 1. Block diagram
 
