@@ -1,0 +1,23 @@
+Replica choice with a finger tail shorter than the sweep
+* ----------------------------------------------------------------------------
+* replica_choice_short.sp  Finger tail vector of five points
+* ----------------------------------------------------------------------------
+* expect error
+* expect text does not match the sensed tail in length
+
+vsup  sup  0  1.5
+rload sup  0  1k
+
+.control
+dc vsup 1.2 1.6 0.01
+set choice_label = code0
+let choice_fingers      = 2
+let choice_sensed_tail  = 1u*v(sup)
+let choice_sensed_out   = 0.2u*(v(sup) - 1.3)
+let choice_written_tail = choice_sensed_tail
+let choice_written_out  = choice_sensed_out
+let choice_finger_tail  = vector(5)
+let choice_finger_out   = choice_sensed_out
+.endc
+.include ../../benches/measure/replica_choice.ctl
+.end
