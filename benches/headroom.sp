@@ -56,35 +56,23 @@ foreach code 0 31
   set sweep_code$code = $curplot
 
   * replica set that matches the ota
-  * XM4, XM5, XM9 and XM10 have two fingers each, so one finger's current is
-  * doubled. The miss is the largest error in the tail and output currents
-  * against the tail current. The right set misses by up to 0.5% at sf_cold,
-  * 70 C and code 31 even on the schematic, where it equals the ota's own
-  * devices, so the bound is 1%. The wrong set misses by 0.7% or more at
-  * every corner but tt, where both sets read alike.
-  let sensed_tail    = i(vtail)
-  let sensed_out     = -i(vhold)
-  let written_tail   = abs(@m.xreplica.xm9.msky130_fd_pr__nfet_01v8_lvt[id]) + abs(@m.xreplica.xm10.msky130_fd_pr__nfet_01v8_lvt[id])
-  let written_out    = abs(@m.xreplica.xm5.msky130_fd_pr__pfet_01v8[id]) - abs(@m.xreplica.xm10.msky130_fd_pr__nfet_01v8_lvt[id])
-  let written_miss   = vecmax(abs(written_tail - sensed_tail) + abs(written_out - sensed_out)) / vecmin(sensed_tail)
-  let finger_tail    = 2*(abs(@m.xfinger.xm9.msky130_fd_pr__nfet_01v8_lvt[id]) + abs(@m.xfinger.xm10.msky130_fd_pr__nfet_01v8_lvt[id]))
-  let finger_out     = 2*(abs(@m.xfinger.xm5.msky130_fd_pr__pfet_01v8[id]) - abs(@m.xfinger.xm10.msky130_fd_pr__nfet_01v8_lvt[id]))
-  let finger_miss    = vecmax(abs(finger_tail - sensed_tail) + abs(finger_out - sensed_out)) / vecmin(sensed_tail)
-  if finger_miss lt written_miss
-    set replica = xfinger
-    let fingers = 2
-    let miss    = finger_miss
-  else
-    set replica = xreplica
-    let fingers = 1
-    let miss    = written_miss
-  end
-  echo "replica_code{$code}: $replica"
-  echo "written_miss_code{$code}: $&written_miss"
-  echo "finger_miss_code{$code}: $&finger_miss"
-  if miss gt 10m
-    echo "Error: headroom: neither replica set matches the sensed ota currents at code $code"
-  end
+  * XM4, XM5, XM9 and XM10 have two fingers each, so the finger set's
+  * currents are doubled. The wrong set misses by 0.7% or more at every
+  * corner but tt, where both sets read alike.
+  set choice_label = code$code
+  let choice_fingers      = 2
+  let choice_sensed_tail  = i(vtail)
+  let choice_sensed_out   = -i(vhold)
+  let choice_written_tail = abs(@m.xreplica.xm9.msky130_fd_pr__nfet_01v8_lvt[id]) + abs(@m.xreplica.xm10.msky130_fd_pr__nfet_01v8_lvt[id])
+  let choice_written_out  = abs(@m.xreplica.xm5.msky130_fd_pr__pfet_01v8[id]) - abs(@m.xreplica.xm10.msky130_fd_pr__nfet_01v8_lvt[id])
+  let choice_finger_tail  = choice_fingers*(abs(@m.xfinger.xm9.msky130_fd_pr__nfet_01v8_lvt[id]) + abs(@m.xfinger.xm10.msky130_fd_pr__nfet_01v8_lvt[id]))
+  let choice_finger_out   = choice_fingers*(abs(@m.xfinger.xm5.msky130_fd_pr__pfet_01v8[id]) - abs(@m.xfinger.xm10.msky130_fd_pr__nfet_01v8_lvt[id]))
+
+  * The code loop runs on through the include below, because ngspice joins
+  * every .control block of a deck into one script before it runs any.
+.endc
+.include measure/replica_choice.ctl
+.control
 
   * level-shifted ota
   let margin_m1   = abs(@m.{$replica}.xm1.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.{$replica}.xm1.msky130_fd_pr__pfet_01v8[vdsat]) - 0.05
