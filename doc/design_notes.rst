@@ -351,8 +351,10 @@ finger differ at every corner but tt (4.1 % in the M4 current at fs_hot,
 writes each device and one of single fingers, compares each set's tail and
 output currents with the currents sensed at the ota's tail and output, and
 reads the closer set. It stops with an error when the closer set is more
-than 1 % off. The extracted runs choose the finger set and the schematic
-runs the schematic set. On the schematic, where the ota's own devices can
+than 1 % off (``benches/measure/replica_choice.ctl``, tested by the
+replica_choice cases). Away from tt the extracted runs choose the finger set
+and the schematic runs the schematic set. At tt the kit shifts nothing, so
+the two sets read alike. On the schematic, where the ota's own devices can
 still be probed, the replicas agree with them to within 3e-12 mV and
 2e-12 % over Vds, Vdsat, Vgs, Vth and Id of all ten devices at 1.4 and
 1.6 V, codes 0 and 31, at tt, fs_hot and sf_cold (run D7).

@@ -93,7 +93,7 @@ The project is laid out as follows.
 | `spice/` | one subcircuit a block: `ota`, `bias_gen`, `trim_dac`, `out_buffer`, the top `duntra`, and `ota_wells`, the well junctions placed beside every ota |
 | `layout/` | the Magic script of the transconductor core and the scripts for its picture and well areas |
 | `benches/` | ngspice decks, one a bench, the shared fixture, and the design runs of `benches/design.toml` that CI does not run |
-| `benches/measure/` | measurement includes (trim search, response and Q fit, THD, settling, lowest good supply, least margin, peaking, loop overshoot, loop margin) |
+| `benches/measure/` | measurement includes (trim search, response and Q fit, THD, settling, lowest good supply, least margin, peaking, loop overshoot, loop margin, replica choice) |
 | `tests/` | test decks of the measurement includes, known misses and planted faults |
 | `signoff/` | sign-off configurations of the filter and the drawn core, the locked limits and the pending list |
 | `doc/` | Duntra design notes, Duntra design review, Duntra range crossings and the layout picture |
