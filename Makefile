@@ -10,7 +10,7 @@ export PDK_ROOT
 PYTHON_EXE ?= python3
 MAGICRC    := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: sim bench measure-test test loop-margins crossings layout views png wells clean
+.PHONY: sim bench measure-test test loop-margins crossings layout views png wells model sweep clean
 
 # Trimmed AC response at one corner
 sim:
@@ -45,8 +45,17 @@ png: layout
 wells: layout
 	$(PYTHON_EXE) layout/wells.py build/gds/ota.gds
 
+# Verilog-A transconductor, compiled for ngspice
+# OpenVAF reports on stderr and exits 0 after some errors, so the file decides.
+model:
+	@mkdir -p build/model
+	@rm -f build/model/ota.osdi
+	openvaf model/ota.va -o build/model/ota.osdi
+	@test -s build/model/ota.osdi || { echo "model: OpenVAF wrote no build/model/ota.osdi"; exit 1; }
+
 measure-test:
 	tclsh tests/run.tcl
+	tclsh tests/characterise.tcl
 
 # Measurement tests, then every configuration, then the open items
 test: measure-test
@@ -70,6 +79,11 @@ loop-margins:
 # Shortest benches at the range crossings, outside CI; writes doc/crossings.rst
 crossings:
 	SIGNOFF=$(SIGNOFF) tclsh benches/crossings.tcl
+
+# Model code sweep over corners and temperatures, outside CI; writes
+# doc/sweep.csv, doc/sweep.png and doc/sweep.rst
+sweep:
+	SIGNOFF=$(SIGNOFF) tclsh benches/sweep.tcl
 
 clean:
 	rm -rf build
