@@ -5,6 +5,7 @@
 SIGNOFF    ?= signoff
 CONFIGS    := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER     ?= tt
+RUN        ?= S1
 PDK_ROOT   ?= /opt/pdk
 export PDK_ROOT
 PYTHON_EXE ?= python3
@@ -47,6 +48,7 @@ wells: layout
 
 measure-test:
 	tclsh tests/run.tcl
+	tclsh tests/tables.tcl
 
 # Measurement tests, then every configuration, then the open items
 test: measure-test
@@ -74,6 +76,11 @@ crossings:
 # Trimmed response at the five corners, outside CI; writes doc/response.png
 curves:
 	SIGNOFF=$(SIGNOFF) tclsh doc/curves.tcl
+
+# Result and characteristics tables of the whole sign-off run in
+# build/signoff/duntra, e.g. make tables RUN=S1
+tables:
+	tclsh doc/tables.tcl $(RUN)
 
 clean:
 	rm -rf build
