@@ -120,6 +120,7 @@ D10    ``signoff sim signoff/duntra.toml ac --corner C --samples 0 --schematic``
        for tt and sf_cold
 D11    ``signoff sim signoff/duntra.toml headroom --corner fs_hot --at temp=0,70`` on a     extracted
        copy with ``tests/faults/sink_divider_one_unit.patch`` applied, and on a clean copy
+P1     ``make curves``                                                                      extracted
 =====  ===================================================================================  ==========================
 
 3. Trim range
