@@ -10,6 +10,7 @@ set design   benches/design.toml
 set bench    response_curve
 set folder   build/curves
 set picture  doc/response.png
+set label    P1
 set signoff  [expr {[info exists env(SIGNOFF)] ? $env(SIGNOFF) : "signoff"}]
 
 # Lines that void a run, as signoff counts them
@@ -137,6 +138,7 @@ set script [file join $folder response.gp]
 set channel [open $script w]
 puts $channel "set terminal pngcairo size 800,500 noenhanced font 'sans,10'"
 puts $channel "set output '[file normalize $picture]'"
+puts $channel "set title 'Run $label, make curves, extracted ota, other blocks schematic'"
 puts $channel "set rmargin 5"
 puts $channel "set logscale x"
 puts $channel "set xrange \[1e4:1e8\]"
