@@ -69,11 +69,12 @@ proc fail {message} {
     exit 1
 }
 
-set options [dict create \
+set defaults [dict create \
     -spec    build/signoff/duntra/spec \
     -config  signoff/duntra.toml \
     -pending signoff/pending \
     -out     doc]
+set options $defaults
 if {[llength $argv] % 2 != 1} {
     fail "usage: tclsh doc/tables.tcl LABEL \[-spec DIR\] \[-config FILE\] \[-pending FILE\] \[-out DIR\]"
 }
@@ -648,7 +649,7 @@ proc banner {file description command source} {
 
 set command "tclsh doc/tables.tcl $label"
 foreach {key value} $options {
-    if {$value ne [dict get {-spec build/signoff/duntra/spec -config signoff/duntra.toml -pending signoff/pending -out doc} $key]} {
+    if {$value ne [dict get $defaults $key]} {
         append command " $key $value"
     }
 }
