@@ -5,12 +5,13 @@
 SIGNOFF    ?= signoff
 CONFIGS    := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER     ?= tt
+RUN        ?= S1
 PDK_ROOT   ?= /opt/pdk
 export PDK_ROOT
 PYTHON_EXE ?= python3
 MAGICRC    := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: sim bench measure-test test loop-margins crossings layout views png wells model sweep clean
+.PHONY: sim bench measure-test test loop-margins crossings curves tables layout views png wells model sweep clean
 
 # Trimmed AC response at one corner
 sim:
@@ -56,6 +57,7 @@ model:
 measure-test:
 	tclsh tests/run.tcl
 	tclsh tests/characterise.tcl
+	tclsh tests/tables.tcl
 
 # Measurement tests, then every configuration, then the open items
 test: measure-test
@@ -84,6 +86,15 @@ crossings:
 # doc/sweep.csv, doc/sweep.png and doc/sweep.rst
 sweep:
 	SIGNOFF=$(SIGNOFF) tclsh benches/sweep.tcl
+
+# Trimmed response at the five corners, outside CI; writes doc/response.png
+curves:
+	SIGNOFF=$(SIGNOFF) tclsh doc/curves.tcl
+
+# Result and characteristics tables of the whole sign-off run in
+# build/signoff/duntra, e.g. make tables RUN=S1
+tables:
+	tclsh doc/tables.tcl $(RUN)
 
 clean:
 	rm -rf build
