@@ -60,10 +60,19 @@ proc characterise::pole_zero {re im omega} {
     }
     set pole [expr {($re - 1.0) / ($omega * $im)}]
     set zero [expr {($im + $omega * $pole * $re) / $omega}]
-    if {$pole < 0} {
+    if {$pole >= 0} {
+        return [list $pole $zero]
+    }
+
+    # A magnitude a hair above 1 with lagging phase asks for a negative
+    # pole. The zero alone then takes the phase, if the magnitude it leaves
+    # is within 0.1 %.
+    set zero [expr {$im / ($omega * $re)}]
+    set magnitude [expr {hypot($re, $im)}]
+    if {abs(hypot(1.0, $omega * $zero) / $magnitude - 1.0) > 1e-3} {
         return -code error "characterise: the fit needs a right-half-plane pole (ratio $re + j$im)"
     }
-    return [list $pole $zero]
+    return [list 0.0 $zero]
 }
 
 # Parameter dict of one code, named as in model/ota.va
