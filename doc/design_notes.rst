@@ -121,6 +121,11 @@ D10    ``signoff sim signoff/duntra.toml ac --corner C --samples 0 --schematic``
 D11    ``signoff sim signoff/duntra.toml headroom --corner fs_hot --at temp=0,70`` on a     extracted
        copy with ``tests/faults/sink_divider_one_unit.patch`` applied, and on a clean copy
 P1     ``make curves``                                                                      extracted
+V1     ``make sweep``                                                                       model, parameters from
+                                                                                            the extracted ota
+V2     ``signoff sim benches/design.toml model_terms --corner C`` for each corner           extracted and model
+V3     ``signoff sim signoff/duntra.toml model --corner C`` for each corner on a copy       extracted and model
+       with ``tests/faults/damping_tail_short_unit.patch`` applied
 =====  ===================================================================================  ==========================
 
 3. Trim range
