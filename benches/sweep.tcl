@@ -131,6 +131,7 @@ if {$count != 32} {
 set trim_rows {}
 set worst_trim 0.0
 set worst_step 0.0
+set worst_trim_step 0.0
 set worst_monotonic ""
 foreach corner $corners {
     foreach temperature $temperatures {
@@ -150,14 +151,24 @@ foreach corner $corners {
             }
         }
         set chosen $cutoff($corner,$temperature,$best)
+
+        # Trim step at the chosen code, the larger of its two neighbours'
+        set trim_step 0.0
+        foreach neighbour [list [expr {$best - 1}] [expr {$best + 1}]] {
+            if {$neighbour >= 0 && $neighbour < 32} {
+                set ratio [expr {$cutoff($corner,$temperature,$neighbour) / $chosen}]
+                set trim_step [expr {max($trim_step, 100.0 * abs($ratio - 1.0))}]
+            }
+        }
         set bracketed [expr {$cutoff($corner,$temperature,0) <= $target && $cutoff($corner,$temperature,31) >= $target}]
         set error [expr {100.0 * ($chosen / $target - 1.0)}]
         set code0_margin  [expr {100.0 * (1.0 - $cutoff($corner,$temperature,0) / $code0_max)}]
         set code31_margin [expr {100.0 * ($cutoff($corner,$temperature,31) / $code31_min - 1.0)}]
-        lappend trim_rows [list $corner $temperature $best $chosen $error $largest_step \
+        lappend trim_rows [list $corner $temperature $best $chosen $error $trim_step \
             $cutoff($corner,$temperature,0) $code0_margin $cutoff($corner,$temperature,31) $code31_margin $bracketed]
         set worst_trim [expr {max($worst_trim, abs($error))}]
         set worst_step [expr {max($worst_step, $largest_step)}]
+        set worst_trim_step [expr {max($worst_trim_step, $trim_step)}]
         set trimmed($corner,$temperature) $best
     }
 }
@@ -288,8 +299,9 @@ lappend out "Figures from the Verilog-A model (run V1, \`\`make sweep\`\`, desig
     "The full table is doc/sweep.csv and the plot doc/sweep.png." ""
 
 lappend out "The trimmed code below is the one whose cutoff lies nearest 2 MHz at that" \
-    "corner and temperature. Margins are to the code-0 limit of 1.8 MHz and the" \
-    "code-31 limit of 2.2 MHz." ""
+    "corner and temperature. The step is the larger cutoff change to a" \
+    "neighbouring code, so half of it bounds the error of the trim. Margins are" \
+    "to the code-0 limit of 1.8 MHz and the code-31 limit of 2.2 MHz." ""
 set widths {9 5 5 9 8 9 8 9 8 9}
 set header {Corner Temp Code "fc (MHz)" "Error %" "Step %" "Code 0" "Margin %" "Code 31" "Margin %"}
 lappend out [rule $widths] [row $widths $header] [rule $widths]
@@ -302,7 +314,8 @@ foreach item $trim_rows {
     }
 }
 lappend out [rule $widths] ""
-lappend out [format "Worst trimmed error %.2f %%, largest step between adjacent codes %.2f %%." $worst_trim $worst_step]
+lappend out [format "Worst trimmed error %.2f %%, largest step at a trimmed code %.2f %%, largest" $worst_trim $worst_trim_step] \
+    [format "step between any two adjacent codes %.2f %%." $worst_step]
 if {$worst_monotonic eq ""} {
     lappend out "The cutoff rises with every code at every corner and temperature."
 } else {

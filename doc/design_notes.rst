@@ -68,7 +68,7 @@ the drawn wells (``make wells``). The n-well diodes use the kit's parasitic
 pd2nw cell, whose parameters are those of the n-well to substrate junction.
 The kit's diode cells carry a series resistance of 900e-12 ohm divided by
 the area in um^2, which is harmless with the anode on vss but gives a false
-operating point with the anode on a signal node (section 11). The two p-well
+operating point with the anode on a signal node (section 13). The two p-well
 to deep n-well junctions are therefore held as their capacitance at the
 reverse bias of normal operation.
 
@@ -528,7 +528,79 @@ M4 leaves saturation at fs_hot, 70 C, code 0, 1.6 V, and the headroom row
 fails there. The faults check of run S1 catches it. The patched copy reads 1.61 V at
 fs_hot, 70 C with an M4 margin of -15.7 mV, against 1.26 V clean (run D11).
 
-11. Design failures
+11. Verilog-A model
+===================
+
+The model of the transconductor (``model/ota.va``, compiled by OpenVAF with
+``make model``) is a small-signal three-terminal block. Each input reaches
+the output through a first-order section of its own, so that
+Iout = gm (Hp(s) V(inp) - Hn(s) V(inn)) with H(s) = (1 + s tau_zero) /
+(1 + s tau_pole). The output holds gout and Cout, and each input holds
+Cin (1 + s tau_lead). ``model/ota_model.sp`` places it in the ota's
+subcircuit, so the model filter is ``spice/duntra.sp`` with the same
+capacitors, wire loads, bias generator, DAC and buffer, and the same 2 pF
+load.
+
+The parameters come from ``benches/model_characterise.sp``. One ota is
+biased by the bias generator and the DAC at the code in question, as in the
+stability bench, and each of inp, inn and out is held at vcm by a source of
+its own. One AC run per pin gives a column of the admittance matrix at
+10 kHz and 2 MHz. gm is the mean of the two inputs' 10 kHz
+transconductances, and the rest is fitted at 2 MHz by
+``benches/measure/characterise.tcl``, whose test cases are
+``tests/cases/characterise_*.txt``. In the filter one input of every ota
+sits at vcm, so the coupling between the two inputs through the tail
+(0.15 pF at tt) acts as a capacitance to ground there and is measured as
+one.
+
+The excess phase was needed. At 2 MHz the mirror delays the current by
+about 8.8 degrees at tt, code 9, and a model without it sets the cutoff
+18 % to 22 % low. The split into two input paths and the input lead are
+smaller terms. The errors of the model filter against the transistors at
+the trimmed code are listed below with terms left out (run V2).
+
+=========  ====  ==========  ===========  ================  ===============
+Corner     Code  Full model  Without the  One input path's  Without excess
+                             input lead   pole and zero     phase or lead
+=========  ====  ==========  ===========  ================  ===============
+tt         9     +0.01 %     -1.30 %      -0.63 %           -20.5 %
+ss_cold    13    +0.03 %     -1.07 %      -0.34 %           -18.4 %
+ff_hot     7     -0.01 %     -1.43 %      -0.73 %           -22.4 %
+sf_cold    7     +0.05 %     -1.10 %      +0.13 %           -20.3 %
+fs_hot     12    -0.10 %     -1.53 %      -0.93 %           -20.3 %
+=========  ====  ==========  ===========  ================  ===============
+
+The model bench (``benches/model.tcl``, a command bench of the sign-off)
+runs the ac bench's own deck on the transistors at the corner, with its
+trim search, characterises the ota at the code that the search picks, and
+runs the model filter at that code. Its figure fc_error_pct feeds the
+model_agreement row. The corner's figures are those of run S1.
+
+The planted fault damping_tail_short_unit leaves tail array 4 with nine of
+its ten fixed units, so gm4 falls about 5 % short of the other three at
+every code. The model characterises one ota on tail array 1 and uses it
+for all four, so it misses the slip. In run V3 the model's cutoff lies
+3.6 % (ss_cold) to 5.1 % (ff_hot) below the transistors' at the trimmed
+code, and the model_agreement row fails at every corner.
+
+12. Code sweep on the model
+===========================
+
+``make sweep`` (run V1) characterises the ota at all 32 codes at each of
+the five corners at 0, 27 and 70 C, runs the model filter at every code,
+and runs the transistors' code sweep at tt and 27 C beside it. It writes
+``doc/sweep.csv``, ``doc/sweep.png`` and ``doc/sweep.rst``, which holds the
+trimmed error, the largest step and the range margins at every corner and
+temperature. The Duntra datasheet gives the error budget and the trim
+procedure from them.
+
+The first sweep stopped at fs_hot, 0 C. There the inp path's transconductance
+at 2 MHz is 0.01 % above its 10 kHz value with 4.9 degrees of lag, which a
+pole and zero fit only with a negative pole. The fit now holds such a pole
+at zero and gives the phase to the zero alone, when the magnitude that this
+leaves is within 0.1 % (test case characterise_slight_rise).
+
+13. Design failures
 ===================
 
 Each failure met so far is listed with its cause and fix.
@@ -631,6 +703,20 @@ Each failure met so far is listed with its cause and fix.
        measurement keeps its old value.
      - The response measurement removes the cutoff before each code, and
        the range bench fails when none is left.
+   * - The Verilog-A model's inn input drew the current of its own pole
+       node, a capacitance equal to the pole's time constant in seconds
+       read as farads (a trial at tt whose log was not kept).
+     - OpenVAF's compiled model stamped the internal nodes wrongly when the
+       contributions probed the inputs as ``V(inn, ref)`` against a fourth
+       terminal. The same lines against ground gave the right admittance.
+     - The model has three terminals and refers every voltage to ground,
+       which vss is in every bench.
+   * - A trial model filter held its output above vcm, which moved the
+       buffer's operating point and the passband gain (log not kept).
+     - The output conductance pulled toward ground, and the two input paths
+       had unequal transconductances in one version of the fit.
+     - gout pulls toward vq (0.85 V, the level at which the ota is
+       characterised), and both paths share the 10 kHz gm.
    * - A bench option given with ``--at`` was overridden by the deck's own
        ``.param`` on the first parse but not after ``alterparam`` and
        ``reset``.
