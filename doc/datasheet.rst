@@ -1,0 +1,261 @@
+=================
+Duntra datasheet
+=================
+
+Trimmable 2 MHz second-order Butterworth gm-C low-pass filter, SKY130
+======================================================================
+
+1. Description
+==============
+
+Duntra is a second-order Butterworth low-pass gm-C filter for the baseband
+channel of a low-IF receiver. Its cutoff is 2 MHz, held within 4 % after a
+5-bit trim of the bias that is chosen at the operating corner. It runs from
+1.4 to 1.6 V over 0 to 70 C on SKY130 and drives the 2 pF sampling
+capacitor of the next stage. Four identical transconductors and two MIM
+capacitors form a two-integrator loop, and a source follower buffers the
+second integrator's node to the output.
+
+Each transconductor is an NMOS differential pair loaded by a level-shifted
+cascode PMOS mirror. Source followers held in subthreshold drive the gates
+of the diode and cascode pfets, so the input side of the mirror drops two
+saturation voltages instead of two gate voltages. This keeps every pfet
+saturated at 1.4 V, where a stacked-diode cascode mirror runs out of supply
+at the slow and cold corner.
+
+The blocks and their topologies are listed in the following table.
+
+==========  =====================================================  ==================================
+Block       Topology                                               Function
+==========  =====================================================  ==================================
+ota         nfet_01v8_lvt differential pair (7/8 um, deep n-well,  transconductor, four in the loop
+            body on the tail) with a level-shifted cascode
+            pfet_01v8 mirror load; the nfet_01v8 level shifters
+            keep their bulk on the substrate, so body effect sets
+            the shift
+bias_gen    reference diode of 40 units and a series-parallel      unit current Iu = iref/40 and the
+            pfet current divider (1/31 of a 1 uA feed)             31 nA follower-sink bias
+trim_dac    binary-weighted current DAC, 10 fixed units and        tail current Iu (10 + code) of
+            1, 2, 4, 8 and 16 switched units per tail              each transconductor
+out_buffer  nfet_01v8_lvt source follower in deep n-well, body     drives the 2 pF load from lp
+            tied to its source, 14 uA sink
+==========  =====================================================  ==================================
+
+The signal path and the bias are shown below. C1 holds 28 and C2 holds 9
+units of cap_mim_m3_1 of 7.95 x 7.95 um.
+
+::
+
+                   +-----+  int         +-----+  lp
+   in  ----------->|+ gm1|----+-------->|+ gm3|----+------+----[out_buffer]---> out
+   vcm ----------->|-    |    |   vcm ->|-    |    |      |                      2 pF
+                   +-----+    |         +-----+    |      |
+                   +-----+    |         +-----+    |      |
+   lp  ----------->|- gm2|----+   lp -->|- gm4|----+      |
+   vcm ----------->|+    |    |   vcm ->|+    |           |
+                   +-----+    C1        +-----+           C2
+                              3.67 pF                     1.18 pF
+
+   iref --->[bias_gen]--- nref ---->[trim_dac]--- tail1..tail4 ---> gm1..gm4
+                      \-- nbs  ---> follower sinks of gm1..gm4
+   trim0..trim4 ------------------->[trim_dac]
+
+Every figure of this datasheet names the run that made it. The runs are
+listed in section 2 of the Duntra design notes. "Extracted" means that the
+four transconductors are the netlist that Magic extracts from the drawn core
+(capacitance only), with their well junctions beside them, while the bias
+generator, DAC and buffer are schematics. "Model" means the Verilog-A
+transconductor in each transconductor's place, with parameters
+characterised on the extracted core at the same corner.
+
+2. Pins
+=======
+
+The pins of the top subcircuit ``duntra`` (``spice/duntra.sp``) are listed
+in the following table. Levels are those of run L1 (``signoff sim
+benches/design.toml pin_levels --corner C``, extracted) at the five corners
+of section 5.
+
+==========  =========  ===========================================================
+Pin         Type       Level and drive
+==========  =========  ===========================================================
+vdd         supply     1.4 to 1.6 V, 45.4 to 46.4 uA at code 10 with iref
+vss         ground     0 V, substrate and every nfet bulk
+in          input      vcm plus the signal, 100 mVpp single-ended for the THD row,
+                       gate input, driven through 1 kOhm in every bench
+vcm         input      0.85 V within 10 mV, gate input of all four transconductors,
+                       driven through 1 kOhm
+out         output     DC 0.32 (ss_cold) to 0.43 V (ff_hot), 0.37 V at tt, the
+                       follower's level below lp; load 2 pF
+iref        input      10 uA sunk into the pin from a source at vdd; the pin sits
+                       at 0.50 (ff_hot) to 0.59 V (ss_cold), 0.55 V at tt
+trim0       input      trim bit 0 (LSB), 0 V or vdd through up to 1 kOhm
+trim1..3    input      trim bits 1 to 3, as trim0
+trim4       input      trim bit 4 (MSB), as trim0
+==========  =========  ===========================================================
+
+3. Absolute maximum ratings
+===========================
+
+Every device of the filter is a 1.8 V device of the kit, so the ratings
+below are those of the kit's 1.8 V devices. The filter was not simulated
+beyond its operating conditions, so these are stress limits only.
+
+=========================================  =====================  ==============================
+Quantity                                   Limit                  Basis
+=========================================  =====================  ==============================
+Supply vdd to vss                          1.95 V                 highest supply of the kit's
+                                                                  1.8 V cell corners
+                                                                  (ff_n40C_1v95)
+Any pin                                    vss - 0.3 V to         forward bias of the pin's
+                                           vdd + 0.3 V            junctions
+=========================================  =====================  ==============================
+
+4. Recommended operating conditions
+===================================
+
+The filter meets every row of section 7 under the conditions in the
+following table.
+
+======================  ===================  =====================================================
+Quantity                Range                Note
+======================  ===================  =====================================================
+Supply vdd              1.4 to 1.6 V
+Temperature             0 to 70 C            the trim must be repeated as section 8.2 says
+iref                    10 uA                from a source at vdd; see section 10 for an error
+vcm                     0.84 to 0.86 V       section 9
+Trim pins               0 V or vdd           a pin at mid-supply: section 10
+Signal at in            100 mVpp             single-ended, around vcm
+Source impedance        1 kOhm               at in, vcm and each trim pin
+Load at out             2 pF                 MIM capacitor of the next stage
+======================  ===================  =====================================================
+
+5. Trim code
+============
+
+The 5-bit code scales every tail current together, from 10 Iu at code 0 to
+41 Iu at code 31, with Iu = iref/40 = 0.25 uA. The cutoff rises with every
+code at every corner and temperature (run V1). The trim pins are listed in
+the following table.
+
+=====  ======  ===================  ===================
+Pin    Bit     Tail units when set  Tail current added
+=====  ======  ===================  ===================
+trim0  0, LSB  1                    0.25 uA
+trim1  1       2                    0.5 uA
+trim2  2       4                    1.0 uA
+trim3  3       8                    2.0 uA
+trim4  4, MSB  16                   4.0 uA
+=====  ======  ===================  ===================
+
+At tt and 27 C the filter trims at code 9. The codes chosen at the other
+corners and temperatures are those of section 8.
+
+6. Electrical characteristics
+=============================
+
+.. include:: characteristics.rst
+
+7. Results against the specification
+====================================
+
+.. include:: results.rst
+
+The drawn transconductor core (pair, mirror, followers, follower sinks and
+bypass capacitors) has an area of 3175 um^2 with zero DRC errors and an LVS
+match (run S2, ``signoff run signoff/ota.toml``). The level_shift_loops_drawn
+row of that run reads 0 % overshoot at every corner on the extracted core.
+
+The planted faults are each caught by the sign-off. The circuit fault
+sink_divider_one_unit (the follower-sink divider with one unit in its
+series branch) fails the headroom row, and damping_tail_short_unit (nine of
+the ten fixed units in the DAC's tail array 4) fails the model_agreement
+row (run S1). The layout fault bypass_plate_on_d2 fails LVS (run S2).
+
+8. Trim procedure and error budget
+==================================
+
+8.1 Procedure
+-------------
+
+The code is chosen at the operating corner, with iref, vcm and the supply
+at their operating levels. A tone at 2 MHz and one at 100 kHz are applied
+at in, and the cutoff lies above 2 MHz when the gain at 2 MHz is within
+3 dB of the gain at 100 kHz. The code is found bit by bit from the MSB. A
+bit is kept when the cutoff is still below 2 MHz with it set, which takes
+five measurements. A sixth compares the result with the code above it, and
+the code nearer 2 MHz in gain is kept. The testbenches' own search
+(``benches/measure/trim.ctl``) does the same with AC runs, measures codes 0
+and 31 first to check the range, and measures both neighbours of the result
+to check that they bracket 2 MHz, so it needs up to ten runs.
+
+The trim must be repeated when the die temperature moves. A code chosen at
+27 C and held at 0 or 70 C leaves the cutoff 5 % to 10 % off 2 MHz (run
+V1), about 0.2 % to 0.3 % per kelvin. With the trimmed error below, the
+code holds the 4 % limit within about 8 K of the temperature at which it
+was chosen.
+
+8.2 Error budget
+----------------
+
+The cutoff of the model after trim, at every corner and temperature, is
+given below (run V1, ``make sweep``). Section 12 of the Duntra design notes
+describes the run.
+
+.. include:: sweep.rst
+
+The terms of the budget are the following:
+
+- Trim resolution. Half the step at the trimmed code bounds the error that
+  the trim leaves, and the worst trimmed error of the model is the figure
+  given above the drift table. The transistors at the five corners trim to
+  1.971 to 2.032 MHz (run S1).
+- Model against transistors. At the trimmed code the model's cutoff lies
+  within the model_agreement figures of section 7 (run S1), and over all
+  32 codes at tt and 27 C within the figure given after the drift table
+  (run V1).
+- Frequency reference of the trim. Its error adds to the trimmed error in
+  full. With the trimmed errors above, a reference within 2 % keeps the
+  cutoff within the 4 % limit.
+- Bias reference iref. A steady error of iref moves every tail current
+  together, and the trim absorbs it while the code range still brackets
+  2 MHz. Section 10 gives the codes that the trim reaches with iref 10 %
+  low and high.
+- Temperature after trim, as section 8.1 says.
+
+9. Common-mode window
+=====================
+
+vcm must be held at 0.85 V within 10 mV. The window is set by the headroom
+of the transconductor's load, not by the filter response. Below 0.84 V no
+supply up to 1.6 V is good at fs_hot, because at 70 C, code 0 and 1.6 V the
+input share of the tail leaves its 2 % limit. Above 0.86 V the lowest good
+supply at sf_cold rises past 1.4 V, because at 0 C, code 31 and 1.4 V the
+output cascode runs out of drain voltage. The lowest good supply against
+vcm at every corner is given in section 4 of the Duntra design notes (run
+D4, extracted). THD moves by less than 1 dB from 0.80 to 0.90 V (run D5,
+extracted).
+
+10. Behaviour with bad inputs
+=============================
+
+.. include:: bad_inputs.rst
+
+11. Open items
+==============
+
+Every row of the specification is built and measured. The items below
+stand open in the sign-off's pending list.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 25 40 35
+
+   * - Item
+     - Best figure
+     - Reason
+   * - thd_stretch
+     - -44.98 dB at sf_cold against at most -46 dB (run S1, extracted);
+       -46.6 dB or better at the other four corners
+     - A stretch row, which gates nothing. Its cause at sf_cold has not
+       been isolated.
