@@ -74,7 +74,7 @@ characterised on the extracted core at the same corner.
 The pins of the top subcircuit ``duntra`` (``spice/duntra.sp``) are listed
 in the following table. Levels are those of run L1 (``signoff sim
 benches/design.toml pin_levels --corner C``, extracted) at the five corners
-of section 5.
+of section 6.
 
 ==========  =========  ===========================================================
 Pin         Type       Level and drive
@@ -121,10 +121,10 @@ following table.
 Quantity                Range                Note
 ======================  ===================  =====================================================
 Supply vdd              1.4 to 1.6 V
-Temperature             0 to 70 C            the trim must be repeated as section 8.2 says
-iref                    10 uA                from a source at vdd; see section 10 for an error
-vcm                     0.84 to 0.86 V       section 9
-Trim pins               0 V or vdd           a pin at mid-supply: section 10
+Temperature             0 to 70 C            the trim must be repeated as section 9.1 says
+iref                    10 uA                from a source at vdd; section 11 for an error
+vcm                     0.84 to 0.86 V       section 10
+Trim pins               0 V or vdd           a pin at mid-supply: section 11
 Signal at in            100 mVpp             single-ended, around vcm
 Source impedance        1 kOhm               at in, vcm and each trim pin
 Load at out             2 pF                 MIM capacitor of the next stage
@@ -149,10 +149,23 @@ trim4  4, MSB  16                   4.0 uA
 =====  ======  ===================  ===================
 
 At tt and 27 C the filter trims at code 9. The codes chosen at the other
-corners and temperatures are those of section 8.
+corners and temperatures are those of section 9.
 
 6. Electrical characteristics
 =============================
+
+The five corners of the sign-off are listed in the following table. The
+range rows and the headroom row also run at 0 and 70 C at every corner.
+
+=========  =======  ======  ======  ===================================
+Corner     Process  Supply  Temp    Passives
+=========  =======  ======  ======  ===================================
+tt         tt       1.5 V   27 C    typical
+ss_cold    ss       1.4 V   0 C     resistors and capacitors high
+ff_hot     ff       1.6 V   70 C    resistors and capacitors low
+sf_cold    sf       1.4 V   0 C     typical
+fs_hot     fs       1.6 V   70 C    typical
+=========  =======  ======  ======  ===================================
 
 .. include:: characteristics.rst
 
@@ -172,10 +185,33 @@ series branch) fails the headroom row, and damping_tail_short_unit (nine of
 the ten fixed units in the DAC's tail array 4) fails the model_agreement
 row (run S1). The layout fault bypass_plate_on_d2 fails LVS (run S2).
 
-8. Trim procedure and error budget
+8. Typical curves
+=================
+
+The trimmed response at the five corners is shown below (run P1, ``make
+curves``, extracted). Each corner runs at the code that its own trim search
+picks.
+
+.. image:: response.png
+   :width: 640
+
+The model's cutoff against code at the five corners and at 0, 27 and 70 C
+is shown below (run V1, ``make sweep``, model). The dotted lines mark the
+4 % window around 2 MHz.
+
+.. image:: sweep.png
+   :width: 640
+
+The drawn transconductor core is shown below (``make png`` from the GDS of
+``make layout``).
+
+.. image:: ota_layout.png
+   :width: 480
+
+9. Trim procedure and error budget
 ==================================
 
-8.1 Procedure
+9.1 Procedure
 -------------
 
 The code is chosen at the operating corner, with iref, vcm and the supply
@@ -195,7 +231,7 @@ V1), about 0.2 % to 0.3 % per kelvin. With the trimmed error below, the
 code holds the 4 % limit within about 8 K of the temperature at which it
 was chosen.
 
-8.2 Error budget
+9.2 Error budget
 ----------------
 
 The cutoff of the model after trim, at every corner and temperature, is
@@ -204,27 +240,37 @@ describes the run.
 
 .. include:: sweep.rst
 
-The terms of the budget are the following:
+The terms of the error budget are given in the following table.
 
-- Trim resolution. Half the step at the trimmed code bounds the error that
-  the trim leaves, and the worst trimmed error of the model is the figure
-  given above the drift table. The transistors at the five corners trim to
-  1.971 to 2.032 MHz (run S1).
-- Model against transistors. At the trimmed code the model's cutoff lies
-  within the model_agreement figures of section 7 (run S1), and over all
-  32 codes at tt and 27 C within the figure given after the drift table
-  (run V1).
-- Frequency reference of the trim. Its error adds to the trimmed error in
-  full. With the trimmed errors above, a reference within 2 % keeps the
-  cutoff within the 4 % limit.
-- Bias reference iref. A steady error of iref moves every tail current
-  together, and the trim absorbs it while the code range still brackets
-  2 MHz. Section 10 gives the codes that the trim reaches with iref 10 %
-  low and high.
-- Temperature after trim, as section 8.1 says.
+======================================  ==========================  =======================
+Term                                    Bound                       Source
+======================================  ==========================  =======================
+Trim resolution, half the step at the   2.5 % (ff_hot, 0 C, code    run V1, model
+trimmed code                            3)
+Trimmed error, worst of 15 corner and   1.60 % (ff_hot, 70 C)       run V1, model
+temperature points
+Trimmed error of the transistors at     1.971 to 2.032 MHz,         run S1, extracted
+the five corners                        -1.4 % to +1.6 %
+Model against transistors, trimmed      0.10 % (fs_hot)             run S1, model against
+code                                                                extracted
+Model against transistors, every code   1.38 % (code 31)            run V1, model against
+at tt and 27 C                                                      extracted
+Frequency reference of the trim         2.3 % allowed, the 4 %      arithmetic on the
+                                        less the worst trimmed      rows above
+                                        error and the model error
+Temperature after trim                  0.2 % to 0.3 % per kelvin,  run V1, model
+                                        so about 8 K allowed
+======================================  ==========================  =======================
 
-9. Common-mode window
-=====================
+A steady error of iref moves every tail current together, and the trim
+absorbs it while the code range still brackets 2 MHz. The range margins in
+the table above (5.1 % at code 31 at ss_cold, 70 C and 6.2 % at code 0 at
+ff_hot, 0 C) bound the iref error that the trim can take at those points.
+Section 11 gives the codes that the trim reaches with iref 10 % low and
+high on the transistors.
+
+10. Common-mode window
+======================
 
 vcm must be held at 0.85 V within 10 mV. The window is set by the headroom
 of the transconductor's load, not by the filter response. Below 0.84 V no
@@ -236,12 +282,12 @@ vcm at every corner is given in section 4 of the Duntra design notes (run
 D4, extracted). THD moves by less than 1 dB from 0.80 to 0.90 V (run D5,
 extracted).
 
-10. Behaviour with bad inputs
+11. Behaviour with bad inputs
 =============================
 
 .. include:: bad_inputs.rst
 
-11. Open items
+12. Open items
 ==============
 
 Every row of the specification is built and measured. The items below

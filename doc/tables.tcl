@@ -40,6 +40,7 @@ set codes {
     startup    "codes 0 and 31"
     headroom   "codes 0 and 31"
     stability  "codes 0 and 31"
+    model      "trimmed code"
 }
 set row_codes {
     cutoff_code0   "code 0"
@@ -55,9 +56,11 @@ set row_supplies {
     follower_subthreshold     "1.4 to 1.6 V swept"
 }
 
-# Rows kept out of the characteristics
+# Rows kept out of the characteristics, as they describe no property of the
+# filter itself
 set not_characteristics {
     headroom_stacked_rival
+    model_agreement
 }
 
 # ----------------------------------------------------------------------------
@@ -678,8 +681,14 @@ lappend lines "and max are taken over the corners and temperatures of each condi
 lappend lines "typ is the value at tt. Where tt gives several values (start-up nodes),"
 lappend lines "typ is the worst of them. Mismatch rows give the spread of their samples,"
 lappend lines "or the statistic as typ. A stretch row on the figure of a binding row is"
-lappend lines "given once. Rows without a figure are left out, and so is"
-lappend lines "[join $not_characteristics {, }], which does not describe the filter itself."
+if {[llength $not_characteristics] == 1} {
+    lappend lines "given once. Rows without a figure are left out, and so is"
+    lappend lines "[lindex $not_characteristics 0], which does not describe the filter itself."
+} else {
+    lappend lines "given once. Rows without a figure are left out, and so are"
+    lappend lines "[join [lrange $not_characteristics 0 end-1] {, }] and [lindex $not_characteristics end],"
+    lappend lines "which do not describe the filter itself."
+}
 lappend lines "The characteristics are given in the following table."
 lappend lines ""
 lappend lines {*}[list_table "34 30 8 8 8 6" {Parameter Condition Min Typ Max Unit} $characteristics]

@@ -24,7 +24,7 @@ The blocks and the signal path are shown below.
 
 ## 2. Results
 
-Every figure below comes from run S1, `signoff run signoff/duntra.toml` on 2026-12-25. In that run the four transconductors are the netlist that Magic extracts from the drawn core (capacitance only), with the well junctions of `spice/ota_wells.sp` beside each, and the bias generator, trim DAC and buffer are schematics. The source column says "extracted" for that arrangement. The drawn core alone passes run S2, `signoff run signoff/ota.toml`, with zero DRC errors, an LVS match and an area of 3175 µm². The Verilog-A model is not built yet. Rows marked as the project's own are not in the specification.
+Every figure below comes from run S1, `signoff run signoff/duntra.toml` on 2026-12-25. In that run the four transconductors are the netlist that Magic extracts from the drawn core (capacitance only), with the well junctions of `spice/ota_wells.sp` beside each, and the bias generator, trim DAC and buffer are schematics. The source column says "extracted" for that arrangement. The drawn core alone passes run S2, `signoff run signoff/ota.toml`, with zero DRC errors, an LVS match and an area of 3175 µm². The model_agreement row compares the filter built from the Verilog-A transconductor, characterised on the extracted core at the same corner and code, with the transistors. Rows marked as the project's own are not in the specification. The Duntra datasheet gives the pins, ratings, operating conditions, characteristics over the corners, curves, trim procedure, error budget and the behaviour with bad inputs.
 
 | Row | Limit | tt | Worst corner and value | Source | Status |
 |---|---|---|---|---|---|
@@ -44,7 +44,7 @@ Every figure below comes from run S1, `signoff run signoff/duntra.toml` on 2026-
 | mirror_stability | at most 1 dB | 0.020 dB | 0.034 dB at fs_hot | extracted | met |
 | level_shift_loops | at most 10 % | 0 % | 0 % at every corner | extracted | met |
 | startup | at most 100 µs | 33.1 µs | 37.6 µs at ss_cold | extracted | met |
-| model_agreement | −3 to 3 % | not built | not built | none | open |
+| model_agreement | −3 to 3 % | +0.005 % (code 9) | −0.099 % at fs_hot | model against extracted | met |
 | pfet_saturation (project's own) | at least 0 mV | 81.4 mV | 2.5 mV at fs_hot | extracted | met |
 | cascode_diode_saturation (project's own) | at least 0 mV | 149.3 mV | 2.5 mV at fs_hot | extracted | met |
 | follower_subthreshold (project's own) | at least 0 mV | 58.6 mV | 52.7 mV at fs_hot | extracted | met |
@@ -53,7 +53,7 @@ Every figure below comes from run S1, `signoff run signoff/duntra.toml` on 2026-
 | headroom_stacked_rival (stretch) | at least 1.4 V, ss_cold | not judged | 1.61 V (no good supply) at ss_cold | schematic rival | met |
 | level_shift_loops_drawn (drawn ota alone) | at most 10 % | 0 % | 0 % at every corner | extracted | met (run S2) |
 
-The planted circuit fault sink_divider_one_unit fails the headroom row in run S1, and the planted layout fault bypass_plate_on_d2 fails LVS in run S2. The thinnest margins are those of the cascode diode M4 at fs_hot, 70 °C, code 0 and 1.6 V (2.5 mV over the 50 mV that the saturation rows add), and THD at sf_cold. The Duntra design notes give the device table per corner, the walls, the loop phase margins, the common-mode window, every sizing tried and the design failures. The Duntra range crossings page gives the shortest benches at the crossings of the specified ranges.
+The planted circuit faults sink_divider_one_unit and damping_tail_short_unit fail the headroom and model_agreement rows in run S1, and the planted layout fault bypass_plate_on_d2 fails LVS in run S2. Run S1 ends with `SIGNOFF PASS duntra`; the one item of the pending list, the THD stretch row at sf_cold, gates nothing. The thinnest margins are those of the cascode diode M4 at fs_hot, 70 °C, code 0 and 1.6 V (2.5 mV over the 50 mV that the saturation rows add), and THD at sf_cold. The Duntra design notes give the device table per corner, the walls, the loop phase margins, the common-mode window, every sizing tried and the design failures. The Duntra range crossings page gives the shortest benches at the crossings of the specified ranges.
 
 ## 3. Use
 
@@ -70,8 +70,10 @@ The flow steps are make targets, listed in the following table.
 | `make crossings` | shortest benches at the crossings of the specified ranges, writing the Duntra range crossings page, outside CI |
 | `make curves` | trimmed response at the five corners, drawn into `doc/response.png`, outside CI |
 | `make tables` | result and characteristics tables of the sign-off run in `build/signoff/duntra`, written to `doc/results.rst` and `doc/characteristics.rst` (`RUN=S1` names the run) |
+| `make model` | the Verilog-A transconductor compiled by OpenVAF into `build/model/ota.osdi` (the model bench compiles its own copy in its run folder) |
+| `make sweep` | the model's cutoff at all 32 codes at every corner and at 0, 27 and 70 °C, writing `doc/sweep.csv`, `doc/sweep.png` and `doc/sweep.rst`, outside CI |
 
-`make bench BENCH=thd CORNER=ss_cold` runs one bench at one corner. `.ci/run` installs the Debian packages that it needs, runs `make layout` and `make test`, and ends with the tests' summary line.
+`make bench BENCH=thd CORNER=ss_cold` runs one bench at one corner. `.ci/run` installs the Debian packages that it needs, runs `make layout views model` and `make test`, and ends with the summary lines of the three test runners.
 
 The project needs these tools on the path:
 
@@ -80,7 +82,9 @@ The project needs these tools on the path:
 | `signoff` | the project's sign-off of every row at every corner, DRC, LVS and extraction of the drawn core |
 | `ngspice` | every simulation, called by signoff and by the tests |
 | `magic` | the layout script, with the kit under `$PDK_ROOT` (default `/opt/pdk`) |
-| `tclsh` | the measurement tests and the netlist generators |
+| `tclsh` | the measurement tests, the netlist generators and the model benches |
+| `openvaf` | the Verilog-A transconductor, compiled for ngspice |
+| `gnuplot` (Debian package gnuplot-nox) | the curves of the datasheet, outside CI |
 | `make`, `patch` | flow steps and planted faults |
 | `$PYTHON_EXE` with the klayout module | the layout picture and the well areas, outside CI |
 
@@ -92,12 +96,13 @@ The project is laid out as follows.
 
 | Path | Holds |
 |---|---|
+| `model/` | the Verilog-A transconductor `ota.va` and `ota_model.sp`, which places it in the ota's subcircuit |
 | `spice/` | one subcircuit a block: `ota`, `bias_gen`, `trim_dac`, `out_buffer`, the top `duntra`, and `ota_wells`, the well junctions placed beside every ota |
 | `layout/` | the Magic script of the transconductor core and the scripts for its picture and well areas |
 | `benches/` | ngspice decks, one a bench, the shared fixture, and the design runs of `benches/design.toml` that CI does not run |
-| `benches/measure/` | measurement includes (trim search, response and Q fit, THD, settling, lowest good supply, least margin, peaking, loop overshoot, loop margin, replica choice) |
-| `tests/` | test decks of the measurement includes, test inputs of the table generator, known misses and planted faults |
+| `benches/measure/` | measurement includes (trim search, response and Q fit, THD, settling, lowest good supply, least margin, peaking, loop overshoot, loop margin, replica choice) and the model's parameter fit `characterise.tcl` |
+| `tests/` | test decks of the measurement includes, test inputs of the parameter fit and of the table generator, known misses and planted faults |
 | `signoff/` | sign-off configurations of the filter and the drawn core, the locked limits and the pending list |
-| `doc/` | Duntra design notes, Duntra design review, Duntra range crossings, the layout picture, the response curve and the result tables, with the scripts of the last two |
+| `doc/` | Duntra datasheet, Duntra design notes, Duntra design review, Duntra range crossings, the layout picture, the response curve, the code sweep and the result tables, with the scripts of the last two |
 
-`spice/trim_dac.sp` is generated by `tclsh spice/trim_dac.tcl` and is not edited by hand. The unit arrays in `spice/bias_gen.sp` and `spice/out_buffer.sp` are written by `spice/units.tcl`, whose command line stands above each array. The rest of those two files is hand-written. `benches/ota_replica.sp` is generated from `spice/ota.sp` by `tclsh benches/ota_replica.tcl`, the probed transconductor of the loop-margin runs is written at run time by `benches/probe_ota.tcl`, `doc/crossings.rst` is written by `make crossings`, `doc/response.png` by `make curves`, and `doc/results.rst` and `doc/characteristics.rst` by `make tables`.
+`spice/trim_dac.sp` is generated by `tclsh spice/trim_dac.tcl` and is not edited by hand. The unit arrays in `spice/bias_gen.sp` and `spice/out_buffer.sp` are written by `spice/units.tcl`, whose command line stands above each array. The rest of those two files is hand-written. `benches/ota_replica.sp` is generated from `spice/ota.sp` by `tclsh benches/ota_replica.tcl`, the probed transconductor of the loop-margin runs is written at run time by `benches/probe_ota.tcl`, `doc/crossings.rst` is written by `make crossings`, `doc/response.png` by `make curves`, `doc/results.rst` and `doc/characteristics.rst` by `make tables`, and `doc/sweep.csv`, `doc/sweep.png` and `doc/sweep.rst` by `make sweep` (`benches/sweep.tcl`). The model benches write their decks' steps and the netlist without the ota into their run folders at run time.
