@@ -126,6 +126,7 @@ V1     ``make sweep``                                                           
 V2     ``signoff sim benches/design.toml model_terms --corner C`` for each corner           extracted and model
 V3     ``signoff sim signoff/duntra.toml model --corner C`` for each corner on a copy       extracted and model
        with ``tests/faults/damping_tail_short_unit.patch`` applied
+L1     ``signoff sim benches/design.toml pin_levels --corner C`` for each corner            extracted
 =====  ===================================================================================  ==========================
 
 3. Trim range
