@@ -3,7 +3,9 @@
 # sweep.tcl  Model code sweep over corners, error budget and plot
 # ----------------------------------------------------------------------------
 
-# usage: tclsh benches/sweep.tcl, from the project's root (make sweep)
+# usage: tclsh benches/sweep.tcl [report], from the project's root (make
+# sweep). With report, the outputs are written again from the logs of the
+# last run in build/sweep, without simulating.
 
 set logs    build/sweep
 set table   doc/sweep.csv
@@ -30,12 +32,9 @@ proc read_file {path} {
     return $text
 }
 
-# Commit of the design that was run, marked when the tree differs from it
-if {[catch {exec git rev-parse --short HEAD} revision]} {
-    fail "no git commit to name"
-}
-if {![catch {exec git status --porcelain --untracked-files=no -- spice benches model signoff} changes] && $changes ne ""} {
-    append revision " with uncommitted changes"
+set report_only [expr {[lindex $argv 0] eq "report"}]
+if {[llength $argv] > 1 || ([llength $argv] == 1 && !$report_only)} {
+    fail "usage: tclsh benches/sweep.tcl \[report\]"
 }
 
 # ----------------------------------------------------------------------------
@@ -44,15 +43,31 @@ if {![catch {exec git status --porcelain --untracked-files=no -- spice benches m
 
 # Every corner at the three temperatures on the model, then the transistor
 # code sweep at tt and 27 C for the comparison
-file delete -force $logs
-file mkdir $logs
 set runs {}
 foreach corner $corners {
     lappend runs [list benches/design.toml model_sweep $corner "temp=[join $temperatures ,]" $logs/model_$corner]
 }
 lappend runs [list signoff/duntra.toml code_sweep tt "temp=27" $logs/transistor_tt]
 
-foreach run $runs {
+# Commit of the design that was run, marked when the tree differs from it,
+# kept beside the logs for a later report
+if {!$report_only} {
+    if {[catch {exec git rev-parse --short HEAD} revision]} {
+        fail "no git commit to name"
+    }
+    if {![catch {exec git status --porcelain --untracked-files=no -- spice benches model signoff} changes] && $changes ne ""} {
+        append revision " with uncommitted changes"
+    }
+    file delete -force $logs
+    file mkdir $logs
+    set channel [open $logs/revision w]
+    puts $channel $revision
+    close $channel
+} elseif {[catch {string trim [read_file $logs/revision]} revision]} {
+    fail "no run to report in $logs"
+}
+
+foreach run [expr {$report_only ? {} : $runs}] {
     lassign $run config bench corner at folder
     puts "sweep: $bench at $corner, $at"
     set status [catch {exec $signoff sim $config $bench --corner $corner --at $at -j 3 \
@@ -256,7 +271,7 @@ foreach corner $corners {
 }
 set script [file join $logs plot.gp]
 set channel [open $script w]
-puts $channel "set terminal pngcairo size 800,560 font 'Sans,9'
+puts $channel "set terminal pngcairo size 800,560 font 'Sans,9' noenhanced
 set output '$picture'
 set xlabel 'Trim code'
 set ylabel 'Cutoff (MHz)'
@@ -267,6 +282,8 @@ set key outside right top
 set title 'Cutoff against code, Verilog-A model'
 set arrow from 0,1.92 to 31,1.92 nohead dt 4 lc rgb '#808080'
 set arrow from 0,2.08 to 31,2.08 nohead dt 4 lc rgb '#808080'
+set arrow from 0,1.8 to 31,1.8 nohead dt 3 lc rgb '#b0b0b0'
+set arrow from 0,2.2 to 31,2.2 nohead dt 3 lc rgb '#b0b0b0'
 plot [join $plots ", \\\n     "]"
 close $channel
 if {[catch {exec gnuplot $script 2>@1} message]} {
