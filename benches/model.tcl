@@ -10,19 +10,6 @@
 source [file join [pwd] benches model_runs.tcl]
 set folder $env(SIGNOFF_DIR)
 
-proc figure_values {log name} {
-    set values {}
-    foreach line [split $log \n] {
-        if {[regexp "^$name\\s*=\\s*(\\S+)\\s*\$" $line -> value]} {
-            if {![string is double -strict $value]} {
-                return -code error "model: unparsed line '$line'"
-            }
-            lappend values $value
-        }
-    }
-    return $values
-}
-
 if {[catch {
     model_prepare $folder
 
@@ -30,19 +17,7 @@ if {[catch {
     # Transistor filter, trimmed by the ac bench's own search
     # ------------------------------------------------------------------------
 
-    set lines [split [model_read [file join $model_root benches ac.sp]] \n]
-    set deck [file join $folder transistor.sp]
-    model_write $deck [join [concat [list [lindex $lines 0] ".include corner.sp" \
-        ".include cells.sp"] [lrange $lines 1 end]] \n]
-    set log [model_run $folder $deck transistor]
-
-    set codes   [figure_values $log code]
-    set cutoffs [figure_values $log fc_mhz]
-    if {[llength $codes] != 1 || [llength $cutoffs] != 1} {
-        error "model: the transistor run printed [llength $codes] codes and [llength $cutoffs] cutoffs, expected one each"
-    }
-    set code [expr {int([lindex $codes 0])}]
-    set transistor_mhz [lindex $cutoffs 0]
+    lassign [model_transistors $folder] code transistor_mhz
 
     # ------------------------------------------------------------------------
     # Characterisation and model filter at that code

@@ -108,6 +108,38 @@ proc model_run {folder deck name} {
 # Steps
 # ----------------------------------------------------------------------------
 
+# Every value printed as "name = value" in log order
+proc model_figures {log name} {
+    set values {}
+    foreach line [split $log \n] {
+        if {[regexp "^$name\\s*=\\s*(\\S+)\\s*\$" $line -> value]} {
+            if {![string is double -strict $value]} {
+                return -code error "model: unparsed line '$line'"
+            }
+            lappend values $value
+        }
+    }
+    return $values
+}
+
+# Code and cutoff in MHz of the transistor filter, trimmed by the ac bench's
+# own deck and search, as a list
+proc model_transistors {folder} {
+    global model_root
+    set lines [split [model_read [file join $model_root benches ac.sp]] \n]
+    set deck [file join $folder transistor.sp]
+    model_write $deck [join [concat [list [lindex $lines 0] ".include corner.sp" \
+        ".include cells.sp"] [lrange $lines 1 end]] \n]
+    set log [model_run $folder $deck transistor]
+
+    set codes   [model_figures $log code]
+    set cutoffs [model_figures $log fc_mhz]
+    if {[llength $codes] != 1 || [llength $cutoffs] != 1} {
+        return -code error "model: the transistor run printed [llength $codes] codes and [llength $cutoffs] cutoffs, expected one each"
+    }
+    return [list [expr {int([lindex $codes 0])}] [lindex $cutoffs 0]]
+}
+
 # Parameter dict of every listed code, from one characterisation run
 proc model_characterise {folder codes} {
     global model_root

@@ -13,15 +13,7 @@ set folder $env(SIGNOFF_DIR)
 if {[catch {
     model_prepare $folder
 
-    set lines [split [model_read [file join $model_root benches ac.sp]] \n]
-    set deck [file join $folder transistor.sp]
-    model_write $deck [join [concat [list [lindex $lines 0] ".include corner.sp" \
-        ".include cells.sp"] [lrange $lines 1 end]] \n]
-    set log [model_run $folder $deck transistor]
-    if {![regexp -line {^code\s*=\s*(\d+)\s*$} $log -> code] \
-        || ![regexp -line {^fc_mhz\s*=\s*(\S+)\s*$} $log -> transistor_mhz]} {
-        error "model_terms: the transistor run printed no code or cutoff"
-    }
+    lassign [model_transistors $folder] code transistor_mhz
 
     set full [dict get [model_characterise $folder $code] $code]
 
