@@ -72,6 +72,17 @@ proc fail {message} {
     exit 1
 }
 
+# A row's own word where it has one, else its bench's
+proc row_word {by_row by_bench name bench what} {
+    if {[dict exists $by_row $name]} {
+        return [dict get $by_row $name]
+    }
+    if {[dict exists $by_bench $bench]} {
+        return [dict get $by_bench $bench]
+    }
+    fail "no $what for bench $bench of row $name"
+}
+
 set defaults [dict create \
     -spec    build/signoff/duntra/spec \
     -config  signoff/duntra.toml \
@@ -438,13 +449,7 @@ foreach row $rows {
     set bench  [lindex [split [dict get $row figure] .] 0]
     set points [expr {[dict exists $values $name] ? [dict get $values $name] : {}}]
 
-    if {[dict exists $row_sources $name]} {
-        set source [dict get $row_sources $name]
-    } elseif {[dict exists $sources $bench]} {
-        set source [dict get $sources $bench]
-    } else {
-        fail "no source word for bench $bench of row $name"
-    }
+    set source [row_word $row_sources $sources $name $bench "source word"]
     if {![dict exists $verdicts $name]} {
         fail "row $name is not in $table_path"
     }
@@ -553,13 +558,7 @@ foreach row $rows {
     }
     lappend figures_shown $shown
 
-    if {[dict exists $row_codes $name]} {
-        set code [dict get $row_codes $name]
-    } elseif {[dict exists $codes $bench]} {
-        set code [dict get $codes $bench]
-    } else {
-        fail "no trim code for bench $bench of row $name"
-    }
+    set code [row_word $row_codes $codes $name $bench "trim code"]
 
     # One line for each temperature that the row sets itself
     set temperatures {}
