@@ -10,11 +10,12 @@ Duntra filter with Verilog-A transconductors
 .include cells_model.sp
 .include ../model/ota_model.sp
 
-* Model parameters, each set again by steps.sp
+* Model parameters, all but vq set again by steps.sp. vq is vcm, the level
+* at which every pin is held while the ota is characterised.
+.param ota_vq         = 0.85
 .param ota_gm         = 10u
 .param ota_gout       = 0
 .param ota_cout       = 0
-.param ota_vq         = 0.85
 .param ota_tau_pole_p = 0
 .param ota_tau_zero_p = 0
 .param ota_tau_pole_n = 0
