@@ -342,7 +342,7 @@ lappend out ""
 
 lappend out "The code chosen at 27 C, held while the die moves to 0 and 70 C, gives the" \
     "cutoffs below." ""
-set widths {9 5 9 8 9 8}
+set widths {9 5 9 8 10 8}
 lappend out [rule $widths] [row $widths {Corner Code "0 C (MHz)" "Error %" "70 C (MHz)" "Error %"}] [rule $widths]
 foreach item $drift_rows {
     lassign $item corner code value0 error0 value70 error70
