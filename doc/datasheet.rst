@@ -30,9 +30,9 @@ Block       Topology                                               Function
 ==========  =====================================================  ==================================
 ota         nfet_01v8_lvt differential pair (7/8 um, deep n-well,  transconductor, four in the loop
             body on the tail) with a level-shifted cascode
-            pfet_01v8 mirror load; the nfet_01v8 level shifters
+            pfet_01v8 mirror load. Its nfet_01v8 level shifters
             keep their bulk on the substrate, so body effect sets
-            the shift
+            the shift.
 bias_gen    reference diode of 40 units and a series-parallel      unit current Iu = iref/40 and the
             pfet current divider (1/31 of a 1 uA feed)             31 nA follower-sink bias
 trim_dac    binary-weighted current DAC, 10 fixed units and        tail current Iu (10 + code) of
@@ -86,8 +86,8 @@ in          input      vcm plus the signal, 100 mVpp single-ended for the THD ro
 vcm         input      0.85 V within 10 mV, gate input of all four transconductors,
                        driven through 1 kOhm
 out         output     DC 0.32 (ss_cold) to 0.43 V (ff_hot), 0.37 V at tt, the
-                       follower's level below lp; load 2 pF
-iref        input      10 uA sunk into the pin from a source at vdd; the pin sits
+                       follower's level below lp, with a 2 pF load
+iref        input      10 uA sunk into the pin from a source at vdd, with the pin
                        at 0.50 (ff_hot) to 0.59 V (ss_cold), 0.55 V at tt
 trim0       input      trim bit 0 (LSB), 0 V or vdd through up to 1 kOhm
 trim1..3    input      trim bits 1 to 3, as trim0
@@ -114,15 +114,15 @@ Any pin                                    vss - 0.3 V to         forward bias o
 4. Recommended operating conditions
 ===================================
 
-The filter meets every row of section 7 under the conditions in the
-following table.
+The filter meets every binding row of section 7 under the conditions in
+the following table.
 
 ======================  ===================  =====================================================
 Quantity                Range                Note
 ======================  ===================  =====================================================
 Supply vdd              1.4 to 1.6 V
 Temperature             0 to 70 C            the trim must be repeated as section 9.1 says
-iref                    10 uA                from a source at vdd; section 11 for an error
+iref                    10 uA                from a source at vdd, errors in section 11
 vcm                     0.84 to 0.86 V       section 10
 Trim pins               0 V or vdd           a pin at mid-supply: section 11
 Signal at in            100 mVpp             single-ended, around vcm
@@ -196,8 +196,8 @@ picks.
    :width: 640
 
 The model's cutoff against code at the five corners and at 0, 27 and 70 C
-is shown below (run V1, ``make sweep``, model). The dotted lines mark the
-4 % window around 2 MHz.
+is shown below (run V1, ``make sweep``, model). The grey lines mark the
+4 % window around 2 MHz and the range limits of 1.8 and 2.2 MHz.
 
 .. image:: sweep.png
    :width: 640
@@ -220,14 +220,14 @@ at in, and the cutoff lies above 2 MHz when the gain at 2 MHz is within
 3 dB of the gain at 100 kHz. The code is found bit by bit from the MSB. A
 bit is kept when the cutoff is still below 2 MHz with it set, which takes
 five measurements. A sixth compares the result with the code above it, and
-the code nearer 2 MHz in gain is kept. The testbenches' own search
+the code nearer 2 MHz in gain is kept. The benches' own search
 (``benches/measure/trim.ctl``) does the same with AC runs, measures codes 0
 and 31 first to check the range, and measures both neighbours of the result
 to check that they bracket 2 MHz, so it needs up to ten runs.
 
 The trim must be repeated when the die temperature moves. A code chosen at
 27 C and held at 0 or 70 C leaves the cutoff 5 % to 10 % off 2 MHz (run
-V1), about 0.2 % to 0.3 % per kelvin. With the trimmed error below, the
+V1), 0.19 % to 0.29 % per kelvin. With the trimmed error below, the
 code holds the 4 % limit within about 8 K of the temperature at which it
 was chosen.
 
@@ -258,8 +258,8 @@ at tt and 27 C                                                      extracted
 Frequency reference of the trim         2.3 % allowed, the 4 %      arithmetic on the
                                         less the worst trimmed      rows above
                                         error and the model error
-Temperature after trim                  0.2 % to 0.3 % per kelvin,  run V1, model
-                                        so about 8 K allowed
+Temperature after trim                  0.19 % to 0.29 % per       run V1, model
+                                        kelvin, so about 8 K allowed
 ======================================  ==========================  =======================
 
 A steady error of iref moves every tail current together, and the trim
@@ -273,11 +273,11 @@ high on the transistors.
 ======================
 
 vcm must be held at 0.85 V within 10 mV. The window is set by the headroom
-of the transconductor's load, not by the filter response. Below 0.84 V no
-supply up to 1.6 V is good at fs_hot, because at 70 C, code 0 and 1.6 V the
-input share of the tail leaves its 2 % limit. Above 0.86 V the lowest good
-supply at sf_cold rises past 1.4 V, because at 0 C, code 31 and 1.4 V the
-output cascode runs out of drain voltage. The lowest good supply against
+of the transconductor's load, not by the filter response. At 0.80 and
+0.82 V no supply up to 1.6 V is good at fs_hot, because at 70 C, code 0 and
+1.6 V the input share of the tail leaves its 2 % limit. At 0.88 V the
+lowest good supply at sf_cold is 1.42 V, because at 0 C, code 31 and 1.4 V
+the output cascode runs out of drain voltage. The lowest good supply against
 vcm at every corner is given in section 4 of the Duntra design notes (run
 D4, extracted). THD moves by less than 1 dB from 0.80 to 0.90 V (run D5,
 extracted).
@@ -301,7 +301,7 @@ stand open in the sign-off's pending list.
      - Best figure
      - Reason
    * - thd_stretch
-     - -44.98 dB at sf_cold against at most -46 dB (run S1, extracted);
-       -46.6 dB or better at the other four corners
+     - -44.98 dB at sf_cold against at most -46 dB (run S1, extracted).
+       The other four corners reach -46.6 dB or better.
      - A stretch row, which gates nothing. Its cause at sf_cold has not
        been isolated.
