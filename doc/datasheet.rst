@@ -259,7 +259,7 @@ Frequency reference of the trim         2.3 % allowed, the 4 %      arithmetic o
                                         less the worst trimmed      rows above
                                         error and the model error
 Temperature after trim                  0.19 % to 0.29 % per       run V1, model
-                                        kelvin, so about 8 K allowed
+                                        kelvin, 8 K allowed
 ======================================  ==========================  =======================
 
 A steady error of iref moves every tail current together, and the trim
