@@ -258,7 +258,7 @@ at tt and 27 C                                                      extracted
 Frequency reference of the trim         2.3 % allowed, the 4 %      arithmetic on the
                                         less the worst trimmed      rows above
                                         error and the model error
-Temperature after trim                  0.19 % to 0.29 % per       run V1, model
+Temperature after trim                  0.19 % to 0.29 % per        run V1, model
                                         kelvin, 8 K allowed
 ======================================  ==========================  =======================
 
