@@ -21,6 +21,8 @@ design notes.
 
 Findings 1 to 10 come from the first reading of the plan, findings 11 and 12
 from a second reading, and findings 13 to 29 from the review of the first cut.
+Findings 30 and 31 were made on the plan's model when it was first built,
+with the model bench's own runs.
 Every measurement repair in the table has at least one named test case that
 fails on the measurement that it replaced. All findings are listed in the
 following table.
@@ -171,7 +173,7 @@ following table.
        M3 and the sink left the Vsd1 spread between 385 and 420 mV.
      - serious
      - Each diode pair sits in an n-well tied to its own diode node (M1 and
-       M2 on d1, M4 and M5 on d4), which lowers |Vth| where Vsd is largest,
+       M2 on d1, M4 and M5 on d4), which lowers \|Vth\| where Vsd is largest,
        with a strongly inverted 7/8 lvt pair and a subthreshold XM3. The
        filter trims at every corner and the headroom row reads 1.26 to
        1.39 V (run S1, extracted transconductors).
@@ -348,3 +350,25 @@ following table.
        (tail of 10.25 uA at code 31), with the ota benches fed by the
        project's own bias generator and DAC.
      - headroom row, range crossings page
+   * - 30
+     - A transconductor model with gm, output conductance and node
+       capacitances alone sets the trimmed cutoff 18 % to 22 % below the
+       transistors' at every corner. The mirror delays the current by about
+       8.8 degrees at 2 MHz (tt, code 9), which raises Q and the cutoff of the
+       transistor filter.
+     - serious
+     - Each input path of the model gets a pole and a zero, and each input a
+       lead on its capacitance, all fitted at 2 MHz, with gm kept from
+       10 kHz. The full model agrees within 0.10 % at every corner (run S1),
+       and run V2 gives the error with each term left out.
+     - model_agreement row, run V2, tests/cases/characterise_*.txt
+   * - 31
+     - The model characterises one ota on tail array 1 and stands it in for
+       all four. A slip in another tail array (tail array 4 with nine fixed
+       units) leaves the model's cutoff 3.6 % to 5.1 % below the transistors'
+       (run V3), and no row of the model would name the array.
+     - minor
+     - The slip fails the model_agreement row at every corner, which the
+       planted fault damping_tail_short_unit holds. The four arrays come from
+       one generator, spice/trim_dac.tcl, so they are alike by construction.
+     - damping_tail_short_unit fault of run S1
