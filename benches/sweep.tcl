@@ -81,10 +81,15 @@ foreach run [expr {$report_only ? {} : $runs}] {
 # Reading
 # ----------------------------------------------------------------------------
 
-# Temperature of a run folder, from the header signoff wrote for it
+# Temperature of a run folder, from the header that signoff wrote for a
+# command or from the deck that it wrote
 proc run_temperature {folder} {
-    if {![regexp -line {^\.temp\s+(\S+)} [read_file [file join $folder header.spice]] -> value]} {
-        fail "no .temp in $folder/header.spice"
+    set header [file join $folder header.spice]
+    if {![file exists $header]} {
+        set header [file join $folder run.sp]
+    }
+    if {![regexp -line {^\.temp\s+(\S+)} [read_file $header] -> value]} {
+        fail "no .temp in $header"
     }
     return [expr {round($value)}]
 }

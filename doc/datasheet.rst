@@ -253,8 +253,8 @@ Trimmed error of the transistors at     1.971 to 2.032 MHz,         run S1, extr
 the five corners                        -1.4 % to +1.6 %
 Model against transistors, trimmed      0.10 % (fs_hot)             run S1, model against
 code                                                                extracted
-Model against transistors, every code   1.38 % (code 31)            run V1, model against
-at tt and 27 C                                                      extracted
+Model against transistors, every code   1.48 % (code 31, 0 C)       run V1, model against
+at tt, 0 to 70 C                                                    extracted
 Frequency reference of the trim         2.3 % allowed, the 4 %      arithmetic on the
                                         less the worst trimmed      rows above
                                         error and the model error

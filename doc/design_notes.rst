@@ -589,7 +589,8 @@ code, and the model_agreement row fails at every corner.
 
 ``make sweep`` (run V1) characterises the ota at all 32 codes at each of
 the five corners at 0, 27 and 70 C, runs the model filter at every code,
-and runs the transistors' code sweep at tt and 27 C beside it. It writes
+and runs the transistors' code sweep at tt at the same three temperatures
+beside it. It writes
 ``doc/sweep.csv``, ``doc/sweep.png`` and ``doc/sweep.rst``, which holds the
 trimmed error, the largest step and the range margins at every corner and
 temperature. The Duntra datasheet gives the error budget and the trim
@@ -602,8 +603,8 @@ smallest at ss_cold, 70 C for code 31 (5.1 % above 2.2 MHz) and at ff_hot,
 0 C for code 0 (6.2 % below 1.8 MHz). A code chosen at 27 C and held at 0
 or 70 C leaves the cutoff up to 9.9 % off 2 MHz, so the code must be chosen
 at the operating temperature. Beside it, the transistors' code sweep at tt
-and 27 C agrees with the model within 1.38 % at every code, worst at code
-31 (run V1).
+agrees with the model within 1.48 % at every code and temperature, worst at
+code 31 and 0 C (run V1).
 
 The first sweep stopped at fs_hot, 0 C. There the inp path's transconductance
 at 2 MHz is 0.01 % above its 10 kHz value with 4.9 degrees of lag, which a
