@@ -10,7 +10,7 @@ export PDK_ROOT
 PYTHON_EXE ?= python3
 MAGICRC    := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: sim bench measure-test test loop-margins crossings layout views png wells clean
+.PHONY: sim bench measure-test test loop-margins crossings bad-inputs layout views png wells clean
 
 # Trimmed AC response at one corner
 sim:
@@ -70,6 +70,10 @@ loop-margins:
 # Shortest benches at the range crossings, outside CI; writes doc/crossings.rst
 crossings:
 	SIGNOFF=$(SIGNOFF) tclsh benches/crossings.tcl
+
+# Filter runs with wrongly wired inputs, outside CI; writes doc/bad_inputs.rst
+bad-inputs:
+	SIGNOFF=$(SIGNOFF) tclsh benches/bad_inputs.tcl
 
 clean:
 	rm -rf build

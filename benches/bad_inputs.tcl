@@ -1,0 +1,552 @@
+#!/usr/bin/env tclsh
+# ----------------------------------------------------------------------------
+# bad_inputs.tcl  Filter runs with wrongly wired inputs
+# ----------------------------------------------------------------------------
+
+# usage: tclsh benches/bad_inputs.tcl, from the project's root (make bad-inputs)
+
+set config  benches/design.toml
+set corners_from signoff/duntra.toml
+set logs    build/bad_inputs
+set output  doc/bad_inputs.rst
+set signoff [expr {[info exists env(SIGNOFF)] ? $env(SIGNOFF) : "signoff"}]
+
+# Bench and its extra options, in the order they are run at each corner
+set benches {
+    no_reference        {}
+    reference_tolerance {}
+    trim_pin_floating   {}
+    vcm_window          {}
+    headroom            {--at vcm=0.80,0.85,0.90}
+}
+
+# Lines that void an ngspice run, as tests/run.tcl counts them
+set error_pattern {^\s*(Error|ERROR|Fatal|FATAL)\M|^\s*error:|simulation\(s\) aborted|interrupted due to error|Timestep too small|no such command|Undefined parameter|Unable to open input file|Warning from checkvalid}
+
+set problems {}
+proc problem {text} {
+    lappend ::problems $text
+    puts stderr "bad_inputs: $text"
+}
+
+# Commit of the design that was run, marked when the tree differs from it
+if {[catch {exec git rev-parse --short HEAD} revision]} {
+    puts stderr "bad_inputs: no git commit to name"
+    exit 1
+}
+if {![catch {exec git status --porcelain --untracked-files=no -- spice benches signoff} changes] && $changes ne ""} {
+    append revision " with uncommitted changes"
+}
+
+# ----------------------------------------------------------------------------
+# Corners
+# ----------------------------------------------------------------------------
+
+proc read_text {path} {
+    set channel [open $path]
+    set text [read $channel]
+    close $channel
+    return $text
+}
+
+# The corners stand in the limits file that the filter's configuration includes
+set sources [list $corners_from]
+set text [read_text $corners_from]
+foreach {-> included} [regexp -all -inline -line {^include\s*=\s*"([^"]+)"} $text] {
+    lappend sources $included
+}
+set corners {}
+foreach source $sources {
+    set text [read_text $source]
+    foreach block [lrange [split [string map {"\[\[corner\]\]" \x01} $text] \x01] 1 end] {
+        set block [lindex [split [string map {"\n\[" \x02} $block] \x02] 0]
+        set corner [dict create]
+        foreach key {name process vdd temp} {
+            if {![regexp -line "^$key\\s*=\\s*\"?(\[^\"\\s\]+)\"?" $block -> value]} {
+                puts stderr "bad_inputs: a corner in $source has no $key"
+                exit 1
+            }
+            dict set corner $key $value
+        }
+        lappend corners $corner
+    }
+}
+if {[llength $corners] == 0} {
+    puts stderr "bad_inputs: no corner in $corners_from or its includes"
+    exit 1
+}
+
+# ----------------------------------------------------------------------------
+# Runs
+# ----------------------------------------------------------------------------
+
+# Two runs at a time, each on one core. signoff sim empties its --out
+# folder, so every bench gets a folder of its own under the corner's.
+set jobs {}
+foreach corner $corners {
+    foreach {bench options} $benches {
+        lappend jobs [list [dict get $corner name] $bench $options]
+    }
+}
+
+proc start {job} {
+    lassign $job name bench options
+    set folder [file join $::logs $name $bench]
+    file mkdir [file dirname $folder]
+    puts "bad_inputs: $bench at $name"
+    set command [list | $::signoff sim $::config $bench --corner $name --samples 0 -j 1 \
+                     {*}$options --out $folder 2>@1]
+    return [open $command r]
+}
+
+proc finish {job channel} {
+    lassign $job name bench
+    set text [read $channel]
+    set status [catch {close $channel}]
+    set log [open [file join $::logs $name $bench.log] w]
+    puts $log $text
+    close $log
+    return [list $status $text]
+}
+
+file mkdir $logs
+set outputs [dict create]
+for {set index 0} {$index < [llength $jobs]} {incr index 2} {
+    set pair [lrange $jobs $index [expr {$index + 1}]]
+    set channels {}
+    foreach job $pair {
+        lappend channels [start $job]
+    }
+    foreach job $pair channel $channels {
+        dict set outputs [lrange $job 0 1] [finish $job $channel]
+    }
+}
+
+# ----------------------------------------------------------------------------
+# Figures
+# ----------------------------------------------------------------------------
+
+proc finite {value} {
+    expr {[string is double -strict $value] && $value == $value && abs($value) < 1e300}
+}
+
+# Every ngspice log of a run, checked for error lines
+proc run_logs {name bench} {
+    set found {}
+    set folder [file join $::logs $name $bench spec $bench]
+    foreach run [lsort [glob -nocomplain -directory $folder -type d *]] {
+        set path [file join $run run.log]
+        if {![file exists $path]} {
+            problem "$bench at $name: no ngspice log in $run"
+            continue
+        }
+        set text [read_text $path]
+        foreach line [split $text \n] {
+            if {[regexp $::error_pattern $line]} {
+                problem "$bench at $name: ngspice printed '[string trim $line]' (see $path)"
+                break
+            }
+        }
+        lappend found $path $text
+    }
+    if {[llength $found] == 0} {
+        problem "$bench at $name: no run folder under $folder"
+    }
+    return $found
+}
+
+# The signoff line that names the netlists must leave the ota extracted
+proc check_views {name bench text status} {
+    if {$status} {
+        regexp -line {^[^\n]*[Ee]rror[^\n]*$} $text first
+        problem "$bench at $name: signoff exited non-zero[expr {[info exists first] ? ": $first" : ""}]"
+    }
+    if {![regexp -line {^Not a sign-off\. (Schematic of [^;]*);} $text -> views]} {
+        problem "$bench at $name: signoff did not say which netlists ran"
+    } elseif {[regexp {\mota\M} $views]} {
+        problem "$bench at $name: the transconductors ran from their schematic ($views)"
+    }
+}
+
+proc figure {figures name bench corner} {
+    if {![dict exists $figures $name]} {
+        problem "$bench at $corner: no figure $name"
+        return ""
+    }
+    set value [dict get $figures $name]
+    if {![finite $value]} {
+        problem "$bench at $corner: figure $name = $value is not a number"
+        return ""
+    }
+    return $value
+}
+
+set results [dict create]
+foreach corner $corners {
+    set name [dict get $corner name]
+    foreach {bench options} $benches {
+        lassign [dict get $outputs [list $name $bench]] status text
+        check_views $name $bench $text $status
+        set logs_found [run_logs $name $bench]
+
+        if {$bench eq "headroom"} {
+            # One line a run, at the corner's own temperature and at 0 and 70 C
+            foreach vcm {0.8 0.85 0.9} {
+                set margin ""
+                set worst ""
+                foreach line [split $text \n] {
+                    if {[regexp "^headroom $name vcm=$vcm: (.*)\$" $line -> rest]
+                            && [regexp {pfet_margin_mv=([^,\s]+)} $rest -> value]} {
+                        set margin $value
+                    }
+                    if {[regexp "^headroom $name temp=\\S+ vcm=$vcm: vdd_min_v=(\[^,\]+)," $line -> value]
+                            && [finite $value] && ($worst eq "" || $value > $worst)} {
+                        set worst $value
+                    }
+                }
+                if {![finite $margin]} {
+                    problem "headroom at $name: no pfet_margin_mv at vcm $vcm"
+                }
+                if {![finite $worst]} {
+                    problem "headroom at $name: no vdd_min_v at 0 or 70 C, vcm $vcm"
+                }
+                dict set results $name headroom $vcm [list $margin $worst]
+            }
+            continue
+        }
+
+        set figures [dict create]
+        set nearest {}
+        set near {}
+        set group {}
+        foreach {path log} $logs_found {
+            foreach line [split $log \n] {
+                if {[regexp {^\s*([A-Za-z_]\w*)\s*=\s*(\S+)\s*$} $line -> key value]} {
+                    dict set figures $key $value
+                }
+                if {[regexp {^rails: (\S+) within (\S+) mV of (vdd|vss)$} $line -> node gap side]} {
+                    lappend group "$node ([format %.0f $gap] mV from $side)"
+                }
+                if {[regexp {^rails: nearest (\S+),} $line -> node]} {
+                    lappend nearest $node
+                    lappend near $group
+                    set group {}
+                }
+            }
+        }
+        set wanted [dict create \
+            no_reference {code idd_normal_ua out_normal_v lp_normal_v rail_distance_normal_mv
+                          rail_count_normal gain_normal_db idd_open_ua out_open_v lp_open_v
+                          rail_distance_open_mv rail_count_open level_span_open_mv gain_open_db} \
+            reference_tolerance {code_nominal fc_nominal_mhz fc_low_kept_mhz fc_high_kept_mhz
+                                 code_low fc_low_trimmed_mhz code_high fc_high_trimmed_mhz} \
+            trim_pin_floating {code_trimmed idd_trimmed_ua fc_trimmed_mhz idd_msb_ua fc_msb_mhz
+                               idd_lsb_ua fc_lsb_mhz} \
+            vcm_window {code_trimmed fc_vcm080_mhz gain_vcm080_db thd_vcm080_db fc_vcm085_mhz
+                        gain_vcm085_db thd_vcm085_db fc_vcm090_mhz gain_vcm090_db thd_vcm090_db}]
+        foreach key [dict get $wanted $bench] {
+            dict set results $name $bench $key [figure $figures $key $bench $name]
+        }
+        if {$bench eq "no_reference"} {
+            if {[llength $nearest] != 2} {
+                problem "no_reference at $name: expected two rails results, found [llength $nearest]"
+                set nearest {"" ""}
+                set near {{} {}}
+            }
+            dict set results $name no_reference nearest $nearest
+            dict set results $name no_reference near $near
+        }
+    }
+}
+
+if {[llength $problems] > 0} {
+    puts stderr "bad_inputs: [llength $problems] problems, $output not written; logs under $logs"
+    exit 1
+}
+
+# ----------------------------------------------------------------------------
+# Page
+# ----------------------------------------------------------------------------
+
+proc cell {first text} {
+    return [expr {$first ? "   * - $text" : "     - $text"}]
+}
+
+proc row {cells} {
+    set lines {}
+    set first 1
+    foreach text $cells {
+        lappend lines [cell $first $text]
+        set first 0
+    }
+    return $lines
+}
+
+proc table {headings widths} {
+    set lines [list ".. list-table::" "   :header-rows: 1" "   :widths: $widths" ""]
+    return [concat $lines [row $headings]]
+}
+
+proc get {corner bench key} {
+    return [dict get $::results $corner $bench $key]
+}
+
+# Cutoff error from 2 MHz in percent
+proc error_pct {mhz} {
+    return [format %+.1f [expr {($mhz - 2.0)/2.0*100}]]
+}
+
+proc mhz {value} {
+    return [format %.3f $value]
+}
+
+proc range {values format unit} {
+    set low  [tcl::mathfunc::min {*}$values]
+    set high [tcl::mathfunc::max {*}$values]
+    return "[format $format $low] to [format $format $high] $unit"
+}
+
+set names {}
+foreach corner $corners {
+    lappend names [dict get $corner name]
+}
+
+set lines {}
+lappend lines ".. ----------------------------------------------------------------------------"
+lappend lines ".. bad_inputs.rst  Filter behaviour with wrongly wired inputs"
+lappend lines ".. ----------------------------------------------------------------------------"
+lappend lines ".. Generated by tclsh benches/bad_inputs.tcl (make bad-inputs), not edited by hand."
+lappend lines ""
+lappend lines "The filter is specified with a 10 uA reference at iref, every trim pin at"
+lappend lines "a rail through 1 kOhm and vcm at 0.85 V. This section gives what it does"
+lappend lines "when one of these inputs is wired wrongly. Every figure comes from"
+lappend lines "\`\`make bad-inputs\`\` with the transconductors extracted from their layout"
+lappend lines "and the bias generator, trim DAC and buffer from their schematics, on"
+lappend lines "commit $revision. That run calls \`\`signoff sim benches/design.toml BENCH"
+lappend lines "--corner CORNER --samples 0\`\` once for each bench and corner, and its"
+lappend lines "logs are kept under \`\`build/bad_inputs\`\`. Every source feeds the filter"
+lappend lines "through the impedance of the filter benches (1 kOhm on in, vcm and each"
+lappend lines "trim pin, 10 MOhm beside the reference), and out drives 2 pF."
+lappend lines ""
+lappend lines "The corners are given in the following table."
+lappend lines ""
+foreach line [table {Corner Process "Supply (V)" "Temperature (C)"} "25 25 25 25"] {
+    lappend lines $line
+}
+foreach corner $corners {
+    foreach line [row [list [dict get $corner name] [dict get $corner process] \
+                           [dict get $corner vdd] [dict get $corner temp]]] {
+        lappend lines $line
+    }
+}
+lappend lines ""
+
+# Reference missing
+set idds {}
+set gains {}
+set gaps {}
+foreach name $names {
+    lappend idds  [get $name no_reference idd_open_ua]
+    lappend gains [get $name no_reference gain_open_db]
+    lappend gaps  [get $name no_reference rail_distance_open_mv]
+}
+set counts 0
+foreach name $names {
+    incr counts [expr {round([get $name no_reference rail_count_open])}]
+}
+lappend lines "Reference missing"
+lappend lines "-----------------"
+lappend lines ""
+lappend lines "With the reference source absent, only the 10 MOhm leak from vdd feeds"
+lappend lines "the reference diode. The code stays at the one that the trim search picks"
+lappend lines "with 10 uA at the same corner. The supply current then falls to"
+lappend lines "[range $idds %.2f uA], and the gain at 100 kHz to [range $gains %.1f dB]."
+if {$counts == 0} {
+    lappend lines "No watched node comes within 50 mV of a rail, the nearest being"
+    lappend lines "[range $gaps %.0f mV] from one."
+} else {
+    lappend lines "$counts watched nodes over all corners come within 50 mV of a rail, as"
+    lappend lines "listed in the table."
+}
+lappend lines "The watched nodes are out, lp, int, nref, nbs, the four tails and d1, d4,"
+lappend lines "g1, g4 and d2 of every transconductor. Levels are read at the end of a"
+lappend lines "20 us transient from the operating point, and none moves by more than"
+set spans {}
+foreach name $names {
+    lappend spans [get $name no_reference level_span_open_mv]
+}
+lappend lines "[format %.2g [tcl::mathfunc::max {*}$spans]] mV over its last 10 us. The figures"
+lappend lines "with the 10 uA reference are given beside them in the following table."
+lappend lines ""
+foreach line [table {Corner Reference Code "out (V)" "lp (V)" "Supply current (uA)" \
+                     "Nearest node to a rail" "Nodes within 50 mV" "Gain at 100 kHz (dB)"} \
+                    "12 10 7 9 9 12 22 20 12"] {
+    lappend lines $line
+}
+foreach name $names {
+    set code [format %.0f [get $name no_reference code]]
+    foreach case {normal open} label {"10 uA" "open"} index {0 1} {
+        set node [lindex [get $name no_reference nearest] $index]
+        set within [lindex [get $name no_reference near] $index]
+        if {[llength $within] == 0} {
+            set within "none"
+        } else {
+            set within [join $within ", "]
+        }
+        foreach line [row [list $name $label $code \
+                               [format %.3f [get $name no_reference out_${case}_v]] \
+                               [format %.3f [get $name no_reference lp_${case}_v]] \
+                               [format %.2f [get $name no_reference idd_${case}_ua]] \
+                               "[format %.0f [get $name no_reference rail_distance_${case}_mv]] mV ($node)" \
+                               $within \
+                               [format %.2f [get $name no_reference gain_${case}_db]]]] {
+            lappend lines $line
+        }
+    }
+}
+lappend lines ""
+
+# Reference off by 10 %
+set kept {}
+set trimmed {}
+set outside {}
+foreach name $names {
+    foreach key {fc_low_kept_mhz fc_high_kept_mhz} {
+        lappend kept [expr {abs([get $name reference_tolerance $key] - 2.0)/2.0*100}]
+    }
+    foreach key {fc_low_trimmed_mhz fc_high_trimmed_mhz} {
+        set value [get $name reference_tolerance $key]
+        lappend trimmed [expr {abs($value - 2.0)/2.0*100}]
+        if {$value < 1.92 || $value > 2.08} {
+            lappend outside "$name ($key)"
+        }
+    }
+}
+lappend lines "Reference off by 10 %"
+lappend lines "---------------------"
+lappend lines ""
+lappend lines "The cutoff follows the reference through every tail current. With the"
+lappend lines "code that the trim search picks at 10 uA kept, a reference of 9 or 11 uA"
+lappend lines "moves the cutoff by up to [format %.1f [tcl::mathfunc::max {*}$kept]] % from 2 MHz. Searched again at the moved"
+lappend lines "reference, the code lands within [format %.1f [tcl::mathfunc::max {*}$trimmed]] % of 2 MHz at every corner,"
+if {[llength $outside] == 0} {
+    lappend lines "inside the specification's 4 %, so the trim absorbs a reference that is"
+    lappend lines "10 % off. The figures are given in the following table."
+} else {
+    lappend lines "and outside the specification's 4 % at [join $outside {, }]. The figures"
+    lappend lines "are given in the following table."
+}
+lappend lines ""
+foreach line [table {Corner "Code at 10 uA" "Cutoff at 10 uA (MHz)" "9 uA, code kept (MHz)" \
+                     "11 uA, code kept (MHz)" "9 uA, searched again" "11 uA, searched again"} \
+                    "12 10 14 16 16 16 16"] {
+    lappend lines $line
+}
+foreach name $names {
+    set low  [get $name reference_tolerance fc_low_kept_mhz]
+    set high [get $name reference_tolerance fc_high_kept_mhz]
+    set low_again  [get $name reference_tolerance fc_low_trimmed_mhz]
+    set high_again [get $name reference_tolerance fc_high_trimmed_mhz]
+    foreach line [row [list $name \
+                           [format %.0f [get $name reference_tolerance code_nominal]] \
+                           [mhz [get $name reference_tolerance fc_nominal_mhz]] \
+                           "[mhz $low] ([error_pct $low] %)" \
+                           "[mhz $high] ([error_pct $high] %)" \
+                           "code [format %.0f [get $name reference_tolerance code_low]], [mhz $low_again] MHz ([error_pct $low_again] %)" \
+                           "code [format %.0f [get $name reference_tolerance code_high]], [mhz $high_again] MHz ([error_pct $high_again] %)"]] {
+        lappend lines $line
+    }
+}
+lappend lines ""
+
+# A trim pin at mid-supply
+set shifts {}
+foreach name $names {
+    foreach key {fc_msb_mhz fc_lsb_mhz} {
+        lappend shifts [expr {([get $name trim_pin_floating $key]/[get $name trim_pin_floating fc_trimmed_mhz] - 1)*100}]
+    }
+}
+lappend lines "Trim pin at mid-supply"
+lappend lines "----------------------"
+lappend lines ""
+lappend lines "Each of trim4 (MSB) and trim0 (LSB) was in turn driven at vdd/2 through"
+lappend lines "its 1 kOhm, with the other bits at the levels of the trimmed code. The"
+lappend lines "cutoff then moves by [range $shifts %+.1f %] against the trimmed cutoff. The supply"
+lappend lines "current and cutoff are given in the following table, with the change of"
+lappend lines "the supply current from its trimmed value in parentheses."
+lappend lines ""
+foreach line [table {Corner Code "Trimmed, supply (uA)" "Trimmed, cutoff (MHz)" \
+                     "trim4 at vdd/2, supply (uA)" "trim4 at vdd/2, cutoff (MHz)" \
+                     "trim0 at vdd/2, supply (uA)" "trim0 at vdd/2, cutoff (MHz)"} \
+                    "12 8 12 12 14 14 14 14"] {
+    lappend lines $line
+}
+foreach name $names {
+    set base [get $name trim_pin_floating idd_trimmed_ua]
+    set cells [list $name [format %.0f [get $name trim_pin_floating code_trimmed]] \
+                   [format %.2f $base] [mhz [get $name trim_pin_floating fc_trimmed_mhz]]]
+    foreach pin {msb lsb} {
+        set idd [get $name trim_pin_floating idd_${pin}_ua]
+        lappend cells "[format %.2f $idd] ([format %+.2f [expr {$idd - $base}]])"
+        set fc [get $name trim_pin_floating fc_${pin}_mhz]
+        lappend cells "[mhz $fc] ([error_pct $fc] %)"
+    }
+    foreach line [row $cells] {
+        lappend lines $line
+    }
+}
+lappend lines ""
+
+# vcm outside its window
+set fcs {}
+set gains {}
+set thds {}
+set margins {}
+foreach name $names {
+    foreach tag {vcm080 vcm090} vcm {0.8 0.9} {
+        lappend fcs   [get $name vcm_window fc_${tag}_mhz]
+        lappend gains [get $name vcm_window gain_${tag}_db]
+        lappend thds  [get $name vcm_window thd_${tag}_db]
+        lappend margins [lindex [dict get $results $name headroom $vcm] 0]
+    }
+}
+lappend lines "vcm outside its window"
+lappend lines "----------------------"
+lappend lines ""
+lappend lines "The window of vcm is 0.84 to 0.86 V with the transconductors extracted."
+lappend lines "At 0.80 and 0.90 V, with the code that the trim search picks at 0.85 V and"
+lappend lines "the input's DC level following vcm, the cutoff stays within"
+lappend lines "[range $fcs %.3f MHz], the passband gain within [range $gains %.2f dB]"
+lappend lines "and THD within [range $thds %.1f dB] (100 mVpp at 200 kHz, as in the"
+lappend lines "thd bench). The headroom bench sweeps one transconductor's supply from 1.2"
+lappend lines "to 1.6 V with its inputs and output held at vcm. Its pfet margin is the"
+lappend lines "least Vsd - Vdsat - 50 mV of M1, M2, M4 and M5 from 1.4 to 1.6 V at codes 0"
+lappend lines "and 31, at the corner's temperature, and reads [range $margins %.1f mV] at"
+lappend lines "0.80 and 0.90 V. Its lowest good supply is the worse of 0 and 70 C, and"
+lappend lines "1.61 V there means that no supply up to 1.6 V is good. The figures at"
+lappend lines "0.85 V are given for comparison in the following table."
+lappend lines ""
+foreach line [table {Corner "vcm (V)" Code "Cutoff (MHz)" "Passband gain (dB)" "THD (dB)" \
+                     "pfet margin (mV)" "Lowest good supply (V)"} \
+                    "12 9 7 12 14 10 14 16"] {
+    lappend lines $line
+}
+foreach name $names {
+    foreach tag {vcm080 vcm085 vcm090} vcm {0.8 0.85 0.9} label {0.80 0.85 0.90} {
+        lassign [dict get $results $name headroom $vcm] margin worst
+        foreach line [row [list $name $label \
+                               [format %.0f [get $name vcm_window code_trimmed]] \
+                               [mhz [get $name vcm_window fc_${tag}_mhz]] \
+                               [format %.2f [get $name vcm_window gain_${tag}_db]] \
+                               [format %.1f [get $name vcm_window thd_${tag}_db]] \
+                               [format %.1f $margin] [format %.2f $worst]]] {
+            lappend lines $line
+        }
+    }
+}
+
+set channel [open $output w]
+puts $channel [join $lines \n]
+close $channel
+puts "bad_inputs: wrote $output"
+exit 0
