@@ -11,13 +11,15 @@ set logs    build/bad_inputs
 set output  doc/bad_inputs.rst
 set signoff [expr {[info exists env(SIGNOFF)] ? $env(SIGNOFF) : "signoff"}]
 
-# Bench and its extra options, in the order they are run at each corner
+# Bench and its extra options, in the order they are run at each corner.
+# The headroom bench runs at the corner's own temperature only, where its
+# pfet margin row is judged, and TEMP stands for that temperature.
 set benches {
     no_reference        {}
     reference_tolerance {}
     trim_pin_floating   {}
     vcm_window          {}
-    headroom            {--at vcm=0.80,0.85,0.90}
+    headroom            {--at vcm=0.80,0.85,0.90 --at temp=TEMP}
 }
 
 # Lines that void an ngspice run, as tests/run.tcl counts them
@@ -85,6 +87,7 @@ if {[llength $corners] == 0} {
 set jobs {}
 foreach corner $corners {
     foreach {bench options} $benches {
+        set options [string map [list TEMP [dict get $corner temp]] $options]
         lappend jobs [list [dict get $corner name] $bench $options]
     }
 }
@@ -155,11 +158,13 @@ proc run_logs {name bench} {
     return $found
 }
 
-# The signoff line that names the netlists must leave the ota extracted
-proc check_views {name bench text status} {
-    if {$status} {
-        regexp -line {^[^\n]*[Ee]rror[^\n]*$} $text first
-        problem "$bench at $name: signoff exited non-zero[expr {[info exists first] ? ": $first" : ""}]"
+# signoff sim exits 1 when a row misses, which vcm outside its window may
+# well do, so its exit code is not judged. Its ngspice logs and the figures
+# decide instead, and the line that names the netlists must leave the ota
+# extracted.
+proc check_views {name bench text} {
+    if {[regexp -line {^\S+ \S+.*: ngspice: (.*)$} $text -> message]} {
+        problem "$bench at $name: signoff reports $message"
     }
     if {![regexp -line {^Not a sign-off\. (Schematic of [^;]*);} $text -> views]} {
         problem "$bench at $name: signoff did not say which netlists ran"
@@ -186,31 +191,31 @@ foreach corner $corners {
     set name [dict get $corner name]
     foreach {bench options} $benches {
         lassign [dict get $outputs [list $name $bench]] status text
-        check_views $name $bench $text $status
+        check_views $name $bench $text
         set logs_found [run_logs $name $bench]
 
         if {$bench eq "headroom"} {
-            # One line a run, at the corner's own temperature and at 0 and 70 C
+            # One line for each vcm
             foreach vcm {0.8 0.85 0.9} {
-                set margin ""
-                set worst ""
+                set found {}
                 foreach line [split $text \n] {
-                    if {[regexp "^headroom $name vcm=$vcm: (.*)\$" $line -> rest]
-                            && [regexp {pfet_margin_mv=([^,\s]+)} $rest -> value]} {
-                        set margin $value
-                    }
-                    if {[regexp "^headroom $name temp=\\S+ vcm=$vcm: vdd_min_v=(\[^,\]+)," $line -> value]
-                            && [finite $value] && ($worst eq "" || $value > $worst)} {
-                        set worst $value
+                    if {[regexp "^headroom $name (?:temp=\\S+ )?vcm=$vcm: (.*)\$" $line -> rest]} {
+                        lappend found $rest
                     }
                 }
-                if {![finite $margin]} {
-                    problem "headroom at $name: no pfet_margin_mv at vcm $vcm"
+                if {[llength $found] != 1} {
+                    problem "headroom at $name: [llength $found] result lines at vcm $vcm, expected one"
+                    continue
                 }
-                if {![finite $worst]} {
-                    problem "headroom at $name: no vdd_min_v at 0 or 70 C, vcm $vcm"
+                set figures [dict create]
+                foreach pair [split [lindex $found 0] ,] {
+                    if {[regexp {^\s*(\w+)=(\S+)\s*$} $pair -> key value]} {
+                        dict set figures $key $value
+                    }
                 }
-                dict set results $name headroom $vcm [list $margin $worst]
+                set margin [figure $figures pfet_margin_mv headroom "$name, vcm $vcm"]
+                set supply [figure $figures vdd_min_v headroom "$name, vcm $vcm"]
+                dict set results $name headroom $vcm [list $margin $supply]
             }
             continue
         }
@@ -240,8 +245,8 @@ foreach corner $corners {
                           rail_distance_open_mv rail_count_open level_span_open_mv gain_open_db} \
             reference_tolerance {code_nominal fc_nominal_mhz fc_low_kept_mhz fc_high_kept_mhz
                                  code_low fc_low_trimmed_mhz code_high fc_high_trimmed_mhz} \
-            trim_pin_floating {code_trimmed idd_trimmed_ua fc_trimmed_mhz idd_msb_ua fc_msb_mhz
-                               idd_lsb_ua fc_lsb_mhz} \
+            trim_pin_floating {code_trimmed idd_trimmed_ua fc_trimmed_hz nref_trimmed_v idd_msb_ua
+                               fc_msb_hz nref_msb_v idd_lsb_ua fc_lsb_hz nref_lsb_v} \
             vcm_window {code_trimmed fc_vcm080_mhz gain_vcm080_db thd_vcm080_db fc_vcm085_mhz
                         gain_vcm085_db thd_vcm085_db fc_vcm090_mhz gain_vcm090_db thd_vcm090_db}]
         foreach key [dict get $wanted $bench] {
@@ -298,6 +303,14 @@ proc error_pct {mhz} {
 
 proc mhz {value} {
     return [format %.3f $value]
+}
+
+# A frequency in Hz, in MHz down to 100 kHz and in kHz below
+proc frequency {hz} {
+    if {$hz >= 1e5} {
+        return "[format %.3f [expr {$hz/1e6}]] MHz"
+    }
+    return "[format %.2f [expr {$hz/1e3}]] kHz"
 }
 
 proc range {values format unit} {
@@ -461,38 +474,49 @@ lappend lines ""
 
 # A trim pin at mid-supply
 set shifts {}
+set drops {}
 foreach name $names {
-    foreach key {fc_msb_mhz fc_lsb_mhz} {
-        lappend shifts [expr {([get $name trim_pin_floating $key]/[get $name trim_pin_floating fc_trimmed_mhz] - 1)*100}]
+    set base [get $name trim_pin_floating fc_trimmed_hz]
+    foreach pin {msb lsb} {
+        lappend shifts [expr {([get $name trim_pin_floating fc_${pin}_hz]/$base - 1)*100}]
+        lappend drops [get $name trim_pin_floating idd_${pin}_ua]
     }
 }
 lappend lines "Trim pin at mid-supply"
 lappend lines "----------------------"
 lappend lines ""
 lappend lines "Each of trim4 (MSB) and trim0 (LSB) was in turn driven at vdd/2 through"
-lappend lines "its 1 kOhm, with the other bits at the levels of the trimmed code. The"
-lappend lines "cutoff then moves by [range $shifts %+.1f %] against the trimmed cutoff. The supply"
-lappend lines "current and cutoff are given in the following table, with the change of"
-lappend lines "the supply current from its trimmed value in parentheses."
+lappend lines "its 1 kOhm, with the other bits at the levels of the trimmed code. A bit"
+lappend lines "at mid-supply turns on both its pass gate and its clamp, which then draw"
+lappend lines "current from nref to vss and lower every current that the reference sets."
+lappend lines "The cutoff moves by [range $shifts %+.1f %] against the trimmed cutoff, and the"
+lappend lines "supply current reads [range $drops %.2f uA]. Because the cutoff can fall far"
+lappend lines "under 100 kHz, it is read here as the 3 dB point below the gain at 100 Hz."
+lappend lines "The supply current, the nref level and the cutoff are given in the"
+lappend lines "following table, with the change from the trimmed value in parentheses."
 lappend lines ""
-foreach line [table {Corner Code "Trimmed, supply (uA)" "Trimmed, cutoff (MHz)" \
-                     "trim4 at vdd/2, supply (uA)" "trim4 at vdd/2, cutoff (MHz)" \
-                     "trim0 at vdd/2, supply (uA)" "trim0 at vdd/2, cutoff (MHz)"} \
-                    "12 8 12 12 14 14 14 14"] {
+foreach line [table {Corner Code Pins "Supply current (uA)" "nref (V)" "Cutoff"} \
+                    "12 8 20 20 12 28"] {
     lappend lines $line
 }
 foreach name $names {
-    set base [get $name trim_pin_floating idd_trimmed_ua]
-    set cells [list $name [format %.0f [get $name trim_pin_floating code_trimmed]] \
-                   [format %.2f $base] [mhz [get $name trim_pin_floating fc_trimmed_mhz]]]
-    foreach pin {msb lsb} {
+    set code [format %.0f [get $name trim_pin_floating code_trimmed]]
+    set base_idd [get $name trim_pin_floating idd_trimmed_ua]
+    set base_fc  [get $name trim_pin_floating fc_trimmed_hz]
+    foreach pin {trimmed msb lsb} label {"at the code" "trim4 at vdd/2" "trim0 at vdd/2"} {
         set idd [get $name trim_pin_floating idd_${pin}_ua]
-        lappend cells "[format %.2f $idd] ([format %+.2f [expr {$idd - $base}]])"
-        set fc [get $name trim_pin_floating fc_${pin}_mhz]
-        lappend cells "[mhz $fc] ([error_pct $fc] %)"
-    }
-    foreach line [row $cells] {
-        lappend lines $line
+        set fc  [get $name trim_pin_floating fc_${pin}_hz]
+        set nref [format %.3f [get $name trim_pin_floating nref_${pin}_v]]
+        if {$pin eq "trimmed"} {
+            set idd_cell [format %.2f $idd]
+            set fc_cell  [frequency $fc]
+        } else {
+            set idd_cell "[format %.2f $idd] ([format %+.2f [expr {$idd - $base_idd}]])"
+            set fc_cell  "[frequency $fc] ([format %+.1f [expr {($fc/$base_fc - 1)*100}]] %)"
+        }
+        foreach line [row [list $name $code $label $idd_cell $nref $fc_cell]] {
+            lappend lines $line
+        }
     }
 }
 lappend lines ""
@@ -502,12 +526,17 @@ set fcs {}
 set gains {}
 set thds {}
 set margins {}
+set supplies {}
 foreach name $names {
     foreach tag {vcm080 vcm090} vcm {0.8 0.9} {
         lappend fcs   [get $name vcm_window fc_${tag}_mhz]
         lappend gains [get $name vcm_window gain_${tag}_db]
         lappend thds  [get $name vcm_window thd_${tag}_db]
-        lappend margins [lindex [dict get $results $name headroom $vcm] 0]
+        lassign [dict get $results $name headroom $vcm] margin supply
+        lappend margins $margin
+        if {$margin < 0 || $supply > 1.4} {
+            lappend supplies "$name at [format %.2f $vcm] V"
+        }
     }
 }
 lappend lines "vcm outside its window"
@@ -519,12 +548,19 @@ lappend lines "the input's DC level following vcm, the cutoff stays within"
 lappend lines "[range $fcs %.3f MHz], the passband gain within [range $gains %.2f dB]"
 lappend lines "and THD within [range $thds %.1f dB] (100 mVpp at 200 kHz, as in the"
 lappend lines "thd bench). The headroom bench sweeps one transconductor's supply from 1.2"
-lappend lines "to 1.6 V with its inputs and output held at vcm. Its pfet margin is the"
-lappend lines "least Vsd - Vdsat - 50 mV of M1, M2, M4 and M5 from 1.4 to 1.6 V at codes 0"
-lappend lines "and 31, at the corner's temperature, and reads [range $margins %.1f mV] at"
-lappend lines "0.80 and 0.90 V. Its lowest good supply is the worse of 0 and 70 C, and"
-lappend lines "1.61 V there means that no supply up to 1.6 V is good. The figures at"
-lappend lines "0.85 V are given for comparison in the following table."
+lappend lines "to 1.6 V with its inputs and output held at vcm, at the corner's own"
+lappend lines "temperature. Its pfet margin is the least Vsd - Vdsat - 50 mV of M1, M2,"
+lappend lines "M4 and M5 from 1.4 to 1.6 V at codes 0 and 31, and its lowest good supply"
+lappend lines "is the lowest above which every swept point is good, 1.61 V meaning that"
+lappend lines "no supply up to 1.6 V is. The pfet margin reads [range $margins %.1f mV]"
+if {[llength $supplies] == 0} {
+    lappend lines "at 0.80 and 0.90 V, and every lowest good supply stays at or under 1.4 V."
+} else {
+    lappend lines "at 0.80 and 0.90 V. The margin is negative or the lowest good supply is"
+    lappend lines "above 1.4 V at [join $supplies {, }], so the transconductors leave"
+    lappend lines "their operating range there."
+}
+lappend lines "The figures at 0.85 V are given for comparison in the following table."
 lappend lines ""
 foreach line [table {Corner "vcm (V)" Code "Cutoff (MHz)" "Passband gain (dB)" "THD (dB)" \
                      "pfet margin (mV)" "Lowest good supply (V)"} \
@@ -533,13 +569,13 @@ foreach line [table {Corner "vcm (V)" Code "Cutoff (MHz)" "Passband gain (dB)" "
 }
 foreach name $names {
     foreach tag {vcm080 vcm085 vcm090} vcm {0.8 0.85 0.9} label {0.80 0.85 0.90} {
-        lassign [dict get $results $name headroom $vcm] margin worst
+        lassign [dict get $results $name headroom $vcm] margin supply
         foreach line [row [list $name $label \
                                [format %.0f [get $name vcm_window code_trimmed]] \
                                [mhz [get $name vcm_window fc_${tag}_mhz]] \
                                [format %.2f [get $name vcm_window gain_${tag}_db]] \
                                [format %.1f [get $name vcm_window thd_${tag}_db]] \
-                               [format %.1f $margin] [format %.2f $worst]]] {
+                               [format %.1f $margin] [format %.2f $supply]]] {
             lappend lines $line
         }
     }
