@@ -241,8 +241,9 @@ foreach corner $corners {
         }
         set wanted [dict create \
             no_reference {code idd_normal_ua out_normal_v lp_normal_v rail_distance_normal_mv
-                          rail_count_normal gain_normal_db idd_open_ua out_open_v lp_open_v
-                          rail_distance_open_mv rail_count_open level_span_open_mv gain_open_db} \
+                          rail_count_normal gain_normal_db fc_normal_hz idd_open_ua out_open_v
+                          lp_open_v rail_distance_open_mv rail_count_open level_span_open_mv
+                          gain_open_db fc_open_hz} \
             reference_tolerance {code_nominal fc_nominal_mhz fc_low_kept_mhz fc_high_kept_mhz
                                  code_low fc_low_trimmed_mhz code_high fc_high_trimmed_mhz} \
             trim_pin_floating {code_trimmed idd_trimmed_ua fc_trimmed_hz nref_trimmed_v idd_msb_ua
@@ -313,6 +314,14 @@ proc frequency {hz} {
     return "[format %.2f [expr {$hz/1e3}]] kHz"
 }
 
+# Items of a sentence, the last joined by "and"
+proc words {items} {
+    if {[llength $items] < 2} {
+        return [join $items]
+    }
+    return "[join [lrange $items 0 end-1] {, }] and [lindex $items end]"
+}
+
 proc range {values format unit} {
     set low  [tcl::mathfunc::min {*}$values]
     set high [tcl::mathfunc::max {*}$values]
@@ -358,10 +367,12 @@ lappend lines ""
 set idds {}
 set gains {}
 set gaps {}
+set cutoffs {}
 foreach name $names {
-    lappend idds  [get $name no_reference idd_open_ua]
-    lappend gains [get $name no_reference gain_open_db]
-    lappend gaps  [get $name no_reference rail_distance_open_mv]
+    lappend idds    [get $name no_reference idd_open_ua]
+    lappend gains   [get $name no_reference gain_open_db]
+    lappend gaps    [get $name no_reference rail_distance_open_mv]
+    lappend cutoffs [expr {[get $name no_reference fc_open_hz]/1e3}]
 }
 set counts 0
 foreach name $names {
@@ -373,9 +384,12 @@ lappend lines ""
 lappend lines "With the reference source absent, only the 10 MOhm leak from vdd feeds"
 lappend lines "the reference diode. The code stays at the one that the trim search picks"
 lappend lines "with 10 uA at the same corner. The supply current then falls to"
-lappend lines "[range $idds %.2f uA], and the gain at 100 kHz to [range $gains %.1f dB]."
+lappend lines "[range $idds %.2f uA]. The filter still passes signal, but its cutoff"
+lappend lines "falls to [range $cutoffs %.1f kHz] and its gain at 100 kHz to"
+lappend lines "[range $gains %.1f dB]. The cutoff is read as the 3 dB point below the"
+lappend lines "gain at 100 Hz."
 if {$counts == 0} {
-    lappend lines "No watched node comes within 50 mV of a rail, the nearest being"
+    lappend lines "No watched node comes within 50 mV of a rail, the nearest lying"
     lappend lines "[range $gaps %.0f mV] from one."
 } else {
     lappend lines "$counts watched nodes over all corners come within 50 mV of a rail, as"
@@ -392,8 +406,8 @@ lappend lines "[format %.2g [tcl::mathfunc::max {*}$spans]] mV over its last 10 
 lappend lines "with the 10 uA reference are given beside them in the following table."
 lappend lines ""
 foreach line [table {Corner Reference Code "out (V)" "lp (V)" "Supply current (uA)" \
-                     "Nearest node to a rail" "Nodes within 50 mV" "Gain at 100 kHz (dB)"} \
-                    "12 10 7 9 9 12 22 20 12"] {
+                     "Nearest node to a rail" "Nodes within 50 mV" "Gain at 100 kHz (dB)" Cutoff} \
+                    "11 9 6 8 8 11 20 9 9 9"] {
     lappend lines $line
 }
 foreach name $names {
@@ -412,7 +426,8 @@ foreach name $names {
                                [format %.2f [get $name no_reference idd_${case}_ua]] \
                                "[format %.0f [get $name no_reference rail_distance_${case}_mv]] mV ($node)" \
                                $within \
-                               [format %.2f [get $name no_reference gain_${case}_db]]]] {
+                               [format %.2f [get $name no_reference gain_${case}_db]] \
+                               [frequency [get $name no_reference fc_${case}_hz]]]] {
             lappend lines $line
         }
     }
@@ -475,23 +490,35 @@ lappend lines ""
 # A trim pin at mid-supply
 set shifts {}
 set drops {}
+set sunk {}
 foreach name $names {
     set base [get $name trim_pin_floating fc_trimmed_hz]
-    foreach pin {msb lsb} {
+    set nref [get $name trim_pin_floating nref_trimmed_v]
+    foreach pin {msb lsb} label {trim4 trim0} {
         lappend shifts [expr {([get $name trim_pin_floating fc_${pin}_hz]/$base - 1)*100}]
         lappend drops [get $name trim_pin_floating idd_${pin}_ua]
+        if {$nref - [get $name trim_pin_floating nref_${pin}_v] > 0.005} {
+            lappend sunk "$label at $name"
+        }
     }
 }
 lappend lines "Trim pin at mid-supply"
 lappend lines "----------------------"
 lappend lines ""
 lappend lines "Each of trim4 (MSB) and trim0 (LSB) was in turn driven at vdd/2 through"
-lappend lines "its 1 kOhm, with the other bits at the levels of the trimmed code. A bit"
-lappend lines "at mid-supply turns on both its pass gate and its clamp, which then draw"
-lappend lines "current from nref to vss and lower every current that the reference sets."
-lappend lines "The cutoff moves by [range $shifts %+.1f %] against the trimmed cutoff, and the"
-lappend lines "supply current reads [range $drops %.2f uA]. Because the cutoff can fall far"
-lappend lines "under 100 kHz, it is read here as the 3 dB point below the gain at 100 Hz."
+lappend lines "its 1 kOhm, with the other bits at the levels of the trimmed code. The"
+lappend lines "cutoff then moves by [range $shifts %+.1f %] against the trimmed cutoff, and the"
+lappend lines "supply current reads [range $drops %.2f uA]. nref connects to the DAC only"
+lappend lines "through the bits' pass gates, so a fall of nref means that current flows"
+lappend lines "from nref through a pass gate and the clamp of the same bit to vss. Every"
+lappend lines "current that the reference sets then falls with it, whichever bit is at"
+lappend lines "mid-supply."
+if {[llength $sunk] > 0} {
+    lappend lines "nref falls by more than 5 mV with [words $sunk]."
+}
+lappend lines "Where nref holds, the pin acts as a bit that is partly or wholly set."
+lappend lines "Because the cutoff can fall far under 100 kHz, it is read here as the"
+lappend lines "3 dB point below the gain at 100 Hz."
 lappend lines "The supply current, the nref level and the cutoff are given in the"
 lappend lines "following table, with the change from the trimmed value in parentheses."
 lappend lines ""
@@ -535,7 +562,7 @@ foreach name $names {
         lassign [dict get $results $name headroom $vcm] margin supply
         lappend margins $margin
         if {$margin < 0 || $supply > 1.4} {
-            lappend supplies "$name at [format %.2f $vcm] V"
+            lappend supplies "$name ([format %.2f $vcm] V)"
         }
     }
 }
@@ -547,7 +574,15 @@ lappend lines "At 0.80 and 0.90 V, with the code that the trim search picks at 0
 lappend lines "the input's DC level following vcm, the cutoff stays within"
 lappend lines "[range $fcs %.3f MHz], the passband gain within [range $gains %.2f dB]"
 lappend lines "and THD within [range $thds %.1f dB] (100 mVpp at 200 kHz, as in the"
-lappend lines "thd bench). The headroom bench sweeps one transconductor's supply from 1.2"
+set inside [expr {[tcl::mathfunc::min {*}$fcs] >= 1.92 && [tcl::mathfunc::max {*}$fcs] <= 2.08
+                  && [tcl::mathfunc::min {*}$gains] >= -1 && [tcl::mathfunc::max {*}$gains] <= 1
+                  && [tcl::mathfunc::max {*}$thds] <= -40}]
+if {$inside} {
+    lappend lines "thd bench), all three inside the specification's limits. The headroom bench"
+} else {
+    lappend lines "thd bench), not all of them inside the specification's limits. The headroom bench"
+}
+lappend lines "sweeps one transconductor's supply from 1.2"
 lappend lines "to 1.6 V with its inputs and output held at vcm, at the corner's own"
 lappend lines "temperature. Its pfet margin is the least Vsd - Vdsat - 50 mV of M1, M2,"
 lappend lines "M4 and M5 from 1.4 to 1.6 V at codes 0 and 31, and its lowest good supply"
@@ -556,9 +591,9 @@ lappend lines "no supply up to 1.6 V is. The pfet margin reads [range $margins %
 if {[llength $supplies] == 0} {
     lappend lines "at 0.80 and 0.90 V, and every lowest good supply stays at or under 1.4 V."
 } else {
-    lappend lines "at 0.80 and 0.90 V. The margin is negative or the lowest good supply is"
-    lappend lines "above 1.4 V at [join $supplies {, }], so the transconductors leave"
-    lappend lines "their operating range there."
+    lappend lines "at 0.80 and 0.90 V. The margin is negative or the lowest good supply lies"
+    lappend lines "above the specification's headroom limit of 1.4 V at [words $supplies],"
+    lappend lines "so the transconductors leave their operating range there."
 }
 lappend lines "The figures at 0.85 V are given for comparison in the following table."
 lappend lines ""

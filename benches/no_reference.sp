@@ -1,6 +1,6 @@
 * Duntra with its reference current missing
 * ----------------------------------------------------------------------------
-* no_reference.sp  Levels, supply current and gain with iref open
+* no_reference.sp  Levels, supply current, gain and cutoff with iref open
 * ----------------------------------------------------------------------------
 
 .param iref_level = 10u
@@ -60,12 +60,15 @@ echo "idd_normal_ua = $&const.supply_current_ua"
 echo "rail_distance_normal_mv = $&rail_distance_mv"
 echo "rail_count_normal = $&rail_count"
 
-ac dec 50 10k 1meg
-let gain_sig = v(out)
+ac dec 50 100 100meg
+let gain_sig   = v(out)
+let cutoff_sig = v(out)
 .endc
 .include measure/gain_at.ctl
+.include measure/low_cutoff.ctl
 .control
 echo "gain_normal_db = $&const.gain_at_found"
+echo "fc_normal_hz = $&const.low_cutoff_hz"
 
 * ----------------------------------------------------------------------------
 * Reference open
@@ -93,11 +96,14 @@ echo "rail_distance_open_mv = $&rail_distance_mv"
 echo "rail_count_open = $&rail_count"
 echo "level_span_open_mv = $&level_span_mv"
 
-ac dec 50 10k 1meg
-let gain_sig = v(out)
+ac dec 50 100 100meg
+let gain_sig   = v(out)
+let cutoff_sig = v(out)
 .endc
 .include measure/gain_at.ctl
+.include measure/low_cutoff.ctl
 .control
 echo "gain_open_db = $&const.gain_at_found"
+echo "fc_open_hz = $&const.low_cutoff_hz"
 .endc
 .end
