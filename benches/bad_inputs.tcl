@@ -390,7 +390,7 @@ lappend lines "[range $gains %.1f dB]. The cutoff is read as the 3 dB point belo
 lappend lines "gain at 100 Hz."
 if {$counts == 0} {
     lappend lines "No watched node comes within 50 mV of a rail, the nearest lying"
-    lappend lines "[range $gaps %.0f mV] from one."
+    lappend lines "[range $gaps %.0f mV] from a rail."
 } else {
     lappend lines "$counts watched nodes over all corners come within 50 mV of a rail, as"
     lappend lines "listed in the table."
@@ -491,15 +491,23 @@ lappend lines ""
 set shifts {}
 set drops {}
 set sunk {}
+set held {}
 foreach name $names {
     set base [get $name trim_pin_floating fc_trimmed_hz]
     set nref [get $name trim_pin_floating nref_trimmed_v]
+    set pins {}
     foreach pin {msb lsb} label {trim4 trim0} {
         lappend shifts [expr {([get $name trim_pin_floating fc_${pin}_hz]/$base - 1)*100}]
         lappend drops [get $name trim_pin_floating idd_${pin}_ua]
         if {$nref - [get $name trim_pin_floating nref_${pin}_v] > 0.005} {
-            lappend sunk "$label at $name"
+            lappend pins $label
         }
+    }
+    if {[llength $pins] > 0} {
+        lappend sunk "$name ([words $pins])"
+    }
+    if {[llength $pins] < 2} {
+        lappend held $name
     }
 }
 lappend lines "Trim pin at mid-supply"
@@ -508,15 +516,17 @@ lappend lines ""
 lappend lines "Each of trim4 (MSB) and trim0 (LSB) was in turn driven at vdd/2 through"
 lappend lines "its 1 kOhm, with the other bits at the levels of the trimmed code. The"
 lappend lines "cutoff then moves by [range $shifts %+.1f %] against the trimmed cutoff, and the"
-lappend lines "supply current reads [range $drops %.2f uA]. nref connects to the DAC only"
-lappend lines "through the bits' pass gates, so a fall of nref means that current flows"
-lappend lines "from nref through a pass gate and the clamp of the same bit to vss. Every"
-lappend lines "current that the reference sets then falls with it, whichever bit is at"
-lappend lines "mid-supply."
+lappend lines "supply current reads [range $drops %.2f uA]. nref reaches the DAC only"
+lappend lines "through the pass gates of the bits, so when nref falls, current flows from"
+lappend lines "nref through the pass gate and the clamp of the bit at mid-supply to vss,"
+lappend lines "and every current that the reference sets falls with it."
 if {[llength $sunk] > 0} {
-    lappend lines "nref falls by more than 5 mV with [words $sunk]."
+    lappend lines "nref falls by more than 5 mV at [words $sunk]."
 }
-lappend lines "Where nref holds, the pin acts as a bit that is partly or wholly set."
+if {[llength $held] > 0} {
+    lappend lines "Where nref holds ([words $held]), the pin acts as a bit that is partly or"
+    lappend lines "wholly set."
+}
 lappend lines "Because the cutoff can fall far under 100 kHz, it is read here as the"
 lappend lines "3 dB point below the gain at 100 Hz."
 lappend lines "The supply current, the nref level and the cutoff are given in the"
@@ -616,8 +626,40 @@ foreach name $names {
     }
 }
 
+# Paragraphs wrapped at 76 columns, an inline literal kept whole. Comments,
+# tables, titles and their underlines are kept as written.
+proc wrap {lines} {
+    set result {}
+    set text ""
+    foreach line [concat $lines [list ""]] next [concat [lrange $lines 1 end] [list "" ""]] {
+        set plain [expr {$line ne "" && ![string match ".. *" $line] && ![string match " *" $line]
+                         && ![regexp {^-+$} $line] && ![regexp {^-+$} $next]}]
+        if {$plain} {
+            append text " $line"
+            continue
+        }
+        set current ""
+        foreach word [regexp -all -inline {``[^`]*``\S*|\S+} $text] {
+            if {$current ne "" && [string length "$current $word"] > 76} {
+                lappend result $current
+                set current $word
+            } elseif {$current eq ""} {
+                set current $word
+            } else {
+                append current " $word"
+            }
+        }
+        if {$current ne ""} {
+            lappend result $current
+        }
+        set text ""
+        lappend result $line
+    }
+    return [lrange $result 0 end-1]
+}
+
 set channel [open $output w]
-puts $channel [join $lines \n]
+puts $channel [join [wrap $lines] \n]
 close $channel
 puts "bad_inputs: wrote $output"
 exit 0
