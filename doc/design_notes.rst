@@ -120,6 +120,7 @@ D10    ``signoff sim signoff/duntra.toml ac --corner C --samples 0 --schematic``
        for tt and sf_cold
 D11    ``signoff sim signoff/duntra.toml headroom --corner fs_hot --at temp=0,70`` on a     extracted
        copy with ``tests/faults/sink_divider_one_unit.patch`` applied, and on a clean copy
+B1     ``make bad-inputs``                                                                  extracted
 =====  ===================================================================================  ==========================
 
 3. Trim range
@@ -632,3 +633,15 @@ Each failure met so far is listed with its cause and fix.
        two orders of evaluation differ.
      - No judged figure depends on such an option. The replica comparison
        is a design bench of its own.
+   * - One trim pin held at vdd/2 moves the cutoff far more than its bit
+       weighs. With trim4 or trim0 at mid-supply the cutoff falls from
+       2.032 MHz to 3.6 and 3.0 kHz at ff_hot and from 1.984 to 0.415 MHz
+       at fs_hot, and the supply current falls to 52 % and 34 % of its
+       trimmed value there (run B1).
+     - At mid-supply the bit's pass gate and its clamp conduct together, so
+       they draw current from nref to vss through the bit's gate line, and
+       every current that the reference sets falls with nref (0.503 to
+       0.169 V at ff_hot).
+     - None made. The trim pins are logic inputs and must be driven to a
+       rail. A fix, not tried, is a buffer on each pin that keeps the pass
+       gate and the clamp from conducting together.
