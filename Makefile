@@ -11,7 +11,7 @@ export PDK_ROOT
 PYTHON_EXE ?= python3
 MAGICRC    := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: sim bench measure-test test loop-margins crossings curves tables layout views png wells model sweep clean
+.PHONY: sim bench measure-test test loop-margins crossings curves tables bad-inputs layout views png wells model sweep clean
 
 # Trimmed AC response at one corner
 sim:
@@ -95,6 +95,10 @@ curves:
 # build/signoff/duntra, e.g. make tables RUN=S1
 tables:
 	tclsh doc/tables.tcl $(RUN)
+
+# Filter runs with wrongly wired inputs, outside CI; writes doc/bad_inputs.rst
+bad-inputs:
+	SIGNOFF=$(SIGNOFF) tclsh benches/bad_inputs.tcl
 
 clean:
 	rm -rf build

@@ -285,6 +285,12 @@ extracted).
 11. Behaviour with bad inputs
 =============================
 
+The filter was run with each of its inputs wired wrongly, one at a time.
+A missing reference leaves every node clear of the rails, and a reference
+10 % off is absorbed by trimming again. A trim pin left at mid-supply is the
+one case that can stop the filter, so the trim pins must be driven to a
+rail.
+
 .. include:: bad_inputs.rst
 
 12. Open items
