@@ -94,6 +94,24 @@ proc run_temperature {folder} {
     return [expr {round($value)}]
 }
 
+# Code and cutoff pairs of one run's log, whose lines match pattern with
+# the code and the cutoff in MHz as its two groups
+proc read_cutoffs {folder log pattern} {
+    set pairs {}
+    foreach line [split [read_file [file join $folder $log]] \n] {
+        if {[regexp $pattern $line -> code value]} {
+            if {![string is double -strict $value] || $value <= 0} {
+                fail "unparsed line '$line' in $folder/$log"
+            }
+            lappend pairs $code $value
+        }
+    }
+    if {[llength $pairs] != 64} {
+        fail "$folder/$log holds [expr {[llength $pairs] / 2}] codes, expected 32"
+    }
+    return $pairs
+}
+
 # cutoff(corner,temperature,code) in MHz
 foreach corner $corners {
     set folders [glob -nocomplain -type d $logs/model_$corner/spec/model_sweep/*]
@@ -102,18 +120,8 @@ foreach corner $corners {
     }
     foreach folder $folders {
         set temperature [run_temperature $folder]
-        set count 0
-        foreach line [split [read_file [file join $folder command.log]] \n] {
-            if {[regexp {^sweep:\s+(\d+)\s+(\S+)} $line -> code value]} {
-                if {![string is double -strict $value] || $value <= 0} {
-                    fail "unparsed line '$line' in $folder"
-                }
-                set cutoff($corner,$temperature,$code) $value
-                incr count
-            }
-        }
-        if {$count != 32} {
-            fail "$folder holds $count codes, expected 32"
+        foreach {code value} [read_cutoffs $folder command.log {^sweep:\s+(\d+)\s+(\S+)}] {
+            set cutoff($corner,$temperature,$code) $value
         }
     }
     foreach temperature $temperatures {
@@ -130,18 +138,8 @@ if {[llength $folders] != [llength $temperatures]} {
 }
 foreach folder $folders {
     set temperature [run_temperature $folder]
-    set count 0
-    foreach line [split [read_file [file join $folder run.log]] \n] {
-        if {[regexp {^sweep: code (\d+) fc_mhz (\S+)} $line -> code value]} {
-            if {![string is double -strict $value] || $value <= 0} {
-                fail "unparsed line '$line' in the transistor code sweep"
-            }
-            set transistor($temperature,$code) $value
-            incr count
-        }
-    }
-    if {$count != 32} {
-        fail "the transistor code sweep at $temperature C holds $count codes, expected 32"
+    foreach {code value} [read_cutoffs $folder run.log {^sweep: code (\d+) fc_mhz (\S+)}] {
+        set transistor($temperature,$code) $value
     }
 }
 foreach temperature $temperatures {

@@ -111,15 +111,14 @@ proc characterise::parameters {table code {low 1e4} {fit 2e6}} {
     set gm [expr {($gm_p + $gm_n) / 2}]
     dict set parameters gm $gm
 
-    # Each input path against gm at the fit frequency
-    lassign $point(inp,$fit) out_re out_im
-    lassign [pole_zero [expr {-$out_re / $gm}] [expr {-$out_im / $gm}] $omega] pole zero
-    dict set parameters tau_pole_p $pole
-    dict set parameters tau_zero_p $zero
-    lassign $point(inn,$fit) out_re out_im
-    lassign [pole_zero [expr {$out_re / $gm}] [expr {$out_im / $gm}] $omega] pole zero
-    dict set parameters tau_pole_n $pole
-    dict set parameters tau_zero_n $zero
+    # Each input path against gm at the fit frequency. The current into out
+    # is negative for inp and positive for inn.
+    foreach drive {inp inn} suffix {p n} sign {-1 1} {
+        lassign $point($drive,$fit) out_re out_im
+        lassign [pole_zero [expr {$sign * $out_re / $gm}] [expr {$sign * $out_im / $gm}] $omega] pole zero
+        dict set parameters tau_pole_$suffix $pole
+        dict set parameters tau_zero_$suffix $zero
+    }
 
     # Output node
     lassign $point(out,$fit) out_re out_im
