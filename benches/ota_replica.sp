@@ -12,10 +12,10 @@ XM1   d1    g1    vdd   d1    sky130_fd_pr__pfet_01v8      w=32   l=1    nf=4  a
 XM2   d2    g1    vdd   d1    sky130_fd_pr__pfet_01v8      w=32   l=1    nf=4  ad=4.64   as=4.64   pd=33.16   ps=33.16
 XM4   d4    g4    d1    d4    sky130_fd_pr__pfet_01v8      w=8    l=0.18 nf=2  ad=2.32   as=2.32   pd=17.16   ps=17.16
 XM5   out   g4    d2    d4    sky130_fd_pr__pfet_01v8      w=8    l=0.18 nf=2  ad=2.32   as=2.32   pd=17.16   ps=17.16
-XM3   vdd   d1    g1    vss   sky130_fd_pr__nfet_01v8      w=4.2  l=8    nf=1  ad=1.218  as=1.218  pd=8.98    ps=8.98
+XM3   vdd   d1    g1    vss   sky130_fd_pr__nfet_01v8      w=3    l=8    nf=1  ad=0.87   as=0.87   pd=6.58    ps=6.58
 XM6   vdd   d4    g4    vss   sky130_fd_pr__nfet_01v8      w=100  l=0.15 nf=10 ad=19.4   as=16.5   pd=123.88  ps=103.3
 XM7   g1    nbs   vss   vss   sky130_fd_pr__nfet_01v8      w=0.5  l=8    nf=1  ad=0.145  as=0.145  pd=1.58    ps=1.58
-XM8   g4    nbs   vss   vss   sky130_fd_pr__nfet_01v8      w=0.5  l=8    nf=1  ad=0.145  as=0.145  pd=1.58    ps=1.58
+XM8   g4    nbs   vss   vss   sky130_fd_pr__nfet_01v8      w=0.5  l=20   nf=1  ad=0.145  as=0.145  pd=1.58    ps=1.58
 
 .ends ota_replica
 
@@ -32,9 +32,9 @@ XM1   d1    g1    vdd   d1    sky130_fd_pr__pfet_01v8      w=8      l=1     nf=1
 XM2   d2    g1    vdd   d1    sky130_fd_pr__pfet_01v8      w=8      l=1     nf=1  ad=1.16    as=1.16    pd=8.29     ps=8.29
 XM4   d4    g4    d1    d4    sky130_fd_pr__pfet_01v8      w=4      l=0.18  nf=1  ad=1.16    as=1.16    pd=8.58     ps=8.58
 XM5   out   g4    d2    d4    sky130_fd_pr__pfet_01v8      w=4      l=0.18  nf=1  ad=1.16    as=1.16    pd=8.58     ps=8.58
-XM3   vdd   d1    g1    vss   sky130_fd_pr__nfet_01v8      w=4.2    l=8     nf=1  ad=1.218   as=1.218   pd=8.98     ps=8.98
+XM3   vdd   d1    g1    vss   sky130_fd_pr__nfet_01v8      w=3      l=8     nf=1  ad=0.87    as=0.87    pd=6.58     ps=6.58
 XM6   vdd   d4    g4    vss   sky130_fd_pr__nfet_01v8      w=10     l=0.15  nf=1  ad=1.94    as=1.65    pd=12.388   ps=10.33
 XM7   g1    nbs   vss   vss   sky130_fd_pr__nfet_01v8      w=0.5    l=8     nf=1  ad=0.145   as=0.145   pd=1.58     ps=1.58
-XM8   g4    nbs   vss   vss   sky130_fd_pr__nfet_01v8      w=0.5    l=8     nf=1  ad=0.145   as=0.145   pd=1.58     ps=1.58
+XM8   g4    nbs   vss   vss   sky130_fd_pr__nfet_01v8      w=0.5    l=20    nf=1  ad=0.145   as=0.145   pd=1.58     ps=1.58
 
 .ends ota_replica_finger

@@ -9,9 +9,9 @@
 set pair_w      7.0  ;  set pair_l      8.0  ;  set pair_nf      2
 set mirror_w   32.0  ;  set mirror_l    1.0  ;  set mirror_nf    4
 set cascode_w   8.0  ;  set cascode_l   0.18 ;  set cascode_nf   2
-set m3_w        4.2  ;  set m3_l        8.0
+set m3_w        3.0  ;  set m3_l        8.0
 set m6_w      100.0  ;  set m6_l        0.15 ;  set m6_nf       10
-set sink_w      0.5  ;  set sink_l      8.0
+set sink_w      0.5  ;  set m7_l        8.0  ;  set m8_l       20.0
 set c1_w       19.0  ;  set c1_l       19.0
 set c2_w        7.9  ;  set c2_l        7.9
 
@@ -233,8 +233,8 @@ tap_low vdd $ring_y
 # Followers and sinks on the substrate
 # ----------------------------------------------------------------------------
 
-device m8 nfet_01v8 w $sink_w l $sink_l nf 1 viagl 100
-device m7 nfet_01v8 w $sink_w l $sink_l nf 1 viagl 100
+device m8 nfet_01v8 w $sink_w l $m8_l nf 1 viagl 100
+device m7 nfet_01v8 w $sink_w l $m7_l nf 1 viagl 100
 device m6 nfet_01v8 w [expr {$m6_w / $m6_nf}] l $m6_l nf $m6_nf viagl 100
 device m3 nfet_01v8 w $m3_w l $m3_l nf 1 viagl 100
 
@@ -250,9 +250,9 @@ set substrate_top [expr {$y - 1.0}]
 set substrate_bottom [expr {$device_y(m8) - [lindex [half m8] 1]}]
 
 # Sink sources to the ring, drains to g1 and g4
-foreach {name net} {m7 g1 m8 g4} {
-    set source [stripe $device_x($name) $sink_l 1 0]
-    set drain  [stripe $device_x($name) $sink_l 1 1]
+foreach {name net length} [list m7 g1 $m7_l m8 g4 $m8_l] {
+    set source [stripe $device_x($name) $length 1 0]
+    set drain  [stripe $device_x($name) $length 1 1]
     hbar m1 $left_edge $source $device_y($name) 0.3
     cut via1 $drain $device_y($name)
     hbar m2 $trunk($net) $drain $device_y($name) 0.32

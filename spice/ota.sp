@@ -24,10 +24,13 @@ XM5  out  g4   d2   d4   sky130_fd_pr__pfet_01v8    w=8    l=0.18 nf=2  ad=2.32 
 
 * Level shifters
 * Follower bulks stay on vss, because their body effect sets the shift.
-XM3  vdd  d1   g1   vss  sky130_fd_pr__nfet_01v8    w=4.2  l=8    nf=1  ad=1.218  as=1.218  pd=8.98    ps=8.98
+* XM3 at 3/8 lowers Vsd1 by about 9 mV against 4.2/8, which moves margin from
+* M1 at fs_hot to M5 at sf_cold and the top of the vcm window. XM8 at 0.5/20
+* runs M6 at about 12 nA, so Vgs6 falls and M4 keeps 20 mV at fs_hot, 70 C.
+XM3  vdd  d1   g1   vss  sky130_fd_pr__nfet_01v8    w=3    l=8    nf=1  ad=0.87   as=0.87   pd=6.58    ps=6.58
 XM6  vdd  d4   g4   vss  sky130_fd_pr__nfet_01v8    w=100  l=0.15 nf=10 ad=19.4   as=16.5   pd=123.88  ps=103.3
 XM7  g1   nbs  vss  vss  sky130_fd_pr__nfet_01v8    w=0.5  l=8    nf=1  ad=0.145  as=0.145  pd=1.58    ps=1.58
-XM8  g4   nbs  vss  vss  sky130_fd_pr__nfet_01v8    w=0.5  l=8    nf=1  ad=0.145  as=0.145  pd=1.58    ps=1.58
+XM8  g4   nbs  vss  vss  sky130_fd_pr__nfet_01v8    w=0.5  l=20   nf=1  ad=0.145  as=0.145  pd=1.58    ps=1.58
 
 * Bypass capacitors
 * Kept near five times the mirror gate capacitance and no larger, since each
