@@ -2,14 +2,16 @@
 * thd_tone.sp  THD of one tone at the trimmed code
 * ----------------------------------------------------------------------------
 
-* The including deck sets tone (Hz) and may set amplitude (V peak).
+* The including deck sets tone (Hz) and may set amplitude (V peak) and
+* in_offset, the DC level of in against vcm.
 
 .param amplitude = 50m
+.param in_offset = 0
 
 vdd    vdd    0      {vdd}
 iref   vdd    iref   10u
 rref   vdd    iref   10meg
-vsig   sig    0      dc {vcm_level} ac 1 sin({vcm_level} {amplitude} {tone})
+vsig   sig    0      dc {vcm_level + in_offset} ac 1 sin({vcm_level + in_offset} {amplitude} {tone})
 
 .include filter_fixture.sp
 .csparam thd_tone = {tone}
