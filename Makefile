@@ -11,48 +11,69 @@ export PDK_ROOT
 PYTHON_EXE ?= python3
 MAGICRC    := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: sim bench measure-test test loop-margins crossings curves tables bad-inputs layout views png wells model sweep clean
+# Files that the sign-off and the design runs read
+GDS        := build/gds/ota.gds
+VIEWS      := build/views/trim_dac.sp build/views/ota_replica.sp
+MODEL      := build/model/ota.osdi
+
+.PHONY: sim bench measure-test test loop-margins crossings curves thd-curves tables bad-inputs layout views png wells model sweep clean
+.DELETE_ON_ERROR:
 
 # Trimmed AC response at one corner
-sim:
+sim: $(GDS)
 	$(SIGNOFF) sim signoff/duntra.toml ac --corner $(CORNER)
 
 # One bench at one corner, e.g. make bench BENCH=thd CORNER=ss_cold
-bench:
+bench: $(GDS)
 	$(SIGNOFF) sim signoff/duntra.toml $(BENCH) --corner $(CORNER)
+
+# ----------------------------------------------------------------------------
+# Built files
+# ----------------------------------------------------------------------------
+
+layout: $(GDS)
+views: $(VIEWS)
+model: $(MODEL)
 
 # Transconductor layout, written by Magic in batch
 # Magic exits 0 after a script error, so its log and the GDS are checked.
-layout:
+$(GDS): layout/ota.tcl
 	@mkdir -p build/gds
-	@rm -f build/gds/ota.gds
+	@rm -f $@
 	cd build/gds && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/ota.tcl \
 	  </dev/null >magic.log 2>&1
-	@if grep -q '^Error parsing' build/gds/magic.log || [ ! -s build/gds/ota.gds ]; then \
-	  cat build/gds/magic.log; echo "layout: Magic did not write build/gds/ota.gds"; exit 1; \
+	@if grep -q '^Error parsing' build/gds/magic.log || [ ! -s $@ ]; then \
+	  cat build/gds/magic.log; rm -f $@; echo "layout: Magic did not write $@"; exit 1; \
 	fi
 
 # Generated netlists written again, for the sign-off's rebuilt check
-views:
+build/views/trim_dac.sp: spice/trim_dac.tcl
 	@mkdir -p build/views
-	tclsh spice/trim_dac.tcl build/views/trim_dac.sp
-	tclsh benches/ota_replica.tcl build/views/ota_replica.sp
+	tclsh spice/trim_dac.tcl $@
 
-# Picture for the documents, committed with its generator
-png: layout
-	$(PYTHON_EXE) layout/picture.py build/gds/ota.gds doc/ota_layout.png
-
-# Well areas and perimeters for spice/ota_wells.sp
-wells: layout
-	$(PYTHON_EXE) layout/wells.py build/gds/ota.gds
+build/views/ota_replica.sp: benches/ota_replica.tcl spice/ota.sp
+	@mkdir -p build/views
+	tclsh benches/ota_replica.tcl $@
 
 # Verilog-A transconductor, compiled for ngspice
 # OpenVAF reports on stderr and exits 0 after some errors, so the file decides.
-model:
+$(MODEL): model/ota.va
 	@mkdir -p build/model
-	@rm -f build/model/ota.osdi
-	openvaf model/ota.va -o build/model/ota.osdi
-	@test -s build/model/ota.osdi || { echo "model: OpenVAF wrote no build/model/ota.osdi"; exit 1; }
+	@rm -f $@
+	openvaf model/ota.va -o $@
+	@test -s $@ || { echo "model: OpenVAF wrote no $@"; exit 1; }
+
+# Picture for the documents, committed with its generator
+png: $(GDS)
+	$(PYTHON_EXE) layout/picture.py $(GDS) doc/ota_layout.png
+
+# Well areas and perimeters for spice/ota_wells.sp
+wells: $(GDS)
+	$(PYTHON_EXE) layout/wells.py $(GDS)
+
+# ----------------------------------------------------------------------------
+# Tests and sign-off
+# ----------------------------------------------------------------------------
 
 measure-test:
 	tclsh tests/run.tcl
@@ -60,7 +81,7 @@ measure-test:
 	tclsh tests/tables.tcl
 
 # Measurement tests, then every configuration, then the open items
-test: measure-test
+test: measure-test $(GDS) $(VIEWS) $(MODEL)
 	@status=0; \
 	for config in $(CONFIGS); do \
 	  $(SIGNOFF) run $$config || status=1; \
@@ -69,8 +90,12 @@ test: measure-test
 	cat signoff/pending; \
 	exit $$status
 
-# Phase margins of both level-shifter loops at the five corners, outside CI
-loop-margins:
+# ----------------------------------------------------------------------------
+# Design runs, outside CI
+# ----------------------------------------------------------------------------
+
+# Phase margins of both level-shifter loops at the five corners
+loop-margins: $(GDS)
 	@mkdir -p build/loop_margins
 	@for corner in tt ss_cold ff_hot sf_cold fs_hot; do \
 	  $(SIGNOFF) sim benches/design.toml loop_margins --corner $$corner -j 1 \
@@ -78,27 +103,36 @@ loop-margins:
 	  head -1 build/loop_margins/$$corner.log; \
 	done
 
-# Shortest benches at the range crossings, outside CI; writes doc/crossings.rst
-crossings:
+# Shortest benches at the range crossings, writing doc/crossings.rst
+crossings: $(GDS)
 	SIGNOFF=$(SIGNOFF) tclsh benches/crossings.tcl
 
-# Model code sweep over corners and temperatures, outside CI; writes
-# doc/sweep.csv, doc/sweep.png and doc/sweep.rst
-sweep:
+# Model code sweep over corners and temperatures, writing doc/sweep.csv,
+# doc/sweep.png and doc/sweep.rst
+sweep: $(GDS)
 	SIGNOFF=$(SIGNOFF) tclsh benches/sweep.tcl
 
-# Trimmed response at the five corners, outside CI; writes doc/response.png
-curves:
+# Trimmed response at the five corners, writing doc/response.png
+curves: $(GDS)
 	SIGNOFF=$(SIGNOFF) tclsh doc/curves.tcl
 
-# Result and characteristics tables of the whole sign-off run in
-# build/signoff/duntra, e.g. make tables RUN=S1
+# THD against tone frequency and amplitude at tt and sf_cold, writing
+# doc/thd.png and doc/thd.rst
+thd-curves: $(GDS)
+	SIGNOFF=$(SIGNOFF) tclsh doc/thd_curves.tcl
+
+# Filter runs with wrongly wired inputs, writing doc/bad_inputs.rst
+bad-inputs: $(GDS)
+	SIGNOFF=$(SIGNOFF) tclsh benches/bad_inputs.tcl
+
+# ----------------------------------------------------------------------------
+# Documents from a whole sign-off run
+# ----------------------------------------------------------------------------
+
+# Result and characteristics tables of the run in build/signoff/duntra,
+# e.g. make tables RUN=S1
 tables:
 	tclsh doc/tables.tcl $(RUN)
-
-# Filter runs with wrongly wired inputs, outside CI; writes doc/bad_inputs.rst
-bad-inputs:
-	SIGNOFF=$(SIGNOFF) tclsh benches/bad_inputs.tcl
 
 clean:
 	rm -rf build
