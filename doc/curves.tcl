@@ -31,6 +31,11 @@ proc read_file {path} {
     return $text
 }
 
+# The runs take minutes, so a missing plotter is reported before them.
+if {[auto_execok gnuplot] eq ""} {
+    fail "gnuplot is not on the path (Debian package gnuplot-nox)"
+}
+
 # ----------------------------------------------------------------------------
 # Corners of the sign-off configuration
 # ----------------------------------------------------------------------------
@@ -134,10 +139,14 @@ foreach curve $curves colour [lrange $colours 0 [expr {[llength $curves] - 1}]] 
     lappend plots "'$data' skip 1 using 1:2 with lines lw 2 lc rgb '$colour' title '$corner, code $code'"
 }
 
+# gnuplot writes a scratch picture, which replaces the committed one only
+# once it is whole.
+set scratch [file join $folder response.png]
+file delete $scratch
 set script [file join $folder response.gp]
 set channel [open $script w]
 puts $channel "set terminal pngcairo size 800,500 noenhanced font 'sans,10'"
-puts $channel "set output '[file normalize $picture]'"
+puts $channel "set output '[file normalize $scratch]'"
 puts $channel "set title 'Run $label, make curves, extracted ota, other blocks schematic'"
 puts $channel "set rmargin 5"
 puts $channel "set logscale x"
@@ -154,10 +163,10 @@ puts $channel "plot [join $plots ", \\\n     "]"
 close $channel
 
 if {[catch {exec gnuplot $script 2>@1} text]} {
-    file delete $picture
     fail "gnuplot failed: $text"
 }
-if {![file exists $picture] || [file size $picture] == 0} {
-    fail "gnuplot wrote no $picture"
+if {![file exists $scratch] || [file size $scratch] == 0} {
+    fail "gnuplot wrote no $scratch"
 }
+file rename -force $scratch $picture
 puts "curves: wrote $picture"
