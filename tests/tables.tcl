@@ -14,8 +14,10 @@ cd $root
 
 # Each case is a name, its generator arguments and what it expects: "fail"
 # with words of the message, or checks of the written tables. A results check
-# names the row, the column and the cell, and a characteristics check the
-# parameter, words of its condition, the column and the cell.
+# names the row, the column and the cell, a characteristics check the
+# parameter, words of its condition, the column and the cell, a range check
+# the corner, the temperature, the column and the cell, and a least check
+# words of the range margins' text.
 set good {
     {results cutoff_trimmed worst "2.050 MHz at ff_hot"}
     {results cutoff_trimmed tt "2.000 MHz"}
@@ -56,12 +58,38 @@ set good {
     {characteristics "Settling time" "codes 0 and 31" typ 33.00}
     {characteristics "Settling time" "codes 0 and 31" max 37.50}
     {characteristics "Offset sigma" "30 samples" typ 3.150}
+    {range tt "0 C" code0 1.400}
+    {range tt "0 C" margin31 40.9}
+    {range ff_hot "0 C" code0 1.700}
+    {range ff_hot "0 C" margin0 5.6}
+    {range ss_cold "70 C" code31 2.300}
+    {range ss_cold "70 C" margin31 4.5}
+    {range ff_hot "70 C" margin0 16.7}
+    {least "5.6 % at code 0 at ff_hot, 0 C"}
+    {least "4.5 % at code 31 at ss_cold, 70 C"}
     {status_words}
 }
 
 # Equal worst values go to the first in the file
 set tie_last  {{results mirror_stability worst "0.03000 dB at ss_cold"}}
 set tie_first {{results mirror_stability worst "0.03000 dB at ff_hot"}}
+
+# Two-sided rows whose worst value lies at the other edge from the value
+# farthest from tt, worst last in one row and first in the other
+set two_sided {
+    {results cutoff_trimmed worst "2.065 MHz at ff_hot"}
+    {results cutoff_trimmed tt "2.030 MHz"}
+    {results cutoff_trimmed status met}
+    {results model_agreement worst "-2.600 % at ff_hot"}
+    {results model_agreement tt "-0.5000 %"}
+    {results model_agreement status met}
+}
+
+# The nearer edge decides, not the lower value
+set nearest_edge {
+    {results cutoff_trimmed worst "2.032 MHz at ff_hot"}
+    {results cutoff_trimmed tt "1.994 MHz"}
+}
 
 set missed {
     {results cutoff_trimmed worst "2.100 MHz at ff_hot"}
@@ -73,6 +101,8 @@ set broken_config [list -spec $cases/worst_last -pending $cases/pending -config]
 set cases_list [list \
     worst_last       [list -spec $cases/worst_last  -config $config -pending $cases/pending] [concat $good $tie_last] \
     worst_first      [list -spec $cases/worst_first -config $config -pending $cases/pending] [concat $good $tie_first] \
+    two_sided        [list -spec $cases/two_sided   -config $config -pending $cases/pending] $two_sided \
+    nearest_edge     [list -spec $cases/nearest_edge -config $config -pending $cases/pending] $nearest_edge \
     missed           [list -spec $cases/missed      -config $config -pending $cases/pending] $missed \
     no_values        [list -spec $cases/no_values   -config $config -pending $cases/pending] {fail "cannot read"} \
     no_table         [list -spec $cases/no_table    -config $config -pending $cases/pending] {fail "cannot read"} \
@@ -91,6 +121,8 @@ set cases_list [list \
     no_pending_file  [list -spec $cases/worst_last     -config $config -pending $cases/absent] {fail "cannot read"} \
     missing_limits   [list {*}$broken_config $cases/config_missing_limits.toml] {fail "cannot read"} \
     garbled_config   [list {*}$broken_config $cases/config_garbled.toml] {fail "unparsed line"} \
+    range_missing_point [list -spec $cases/range_missing_point -config $config -pending $cases/pending] {fail "row cutoff_code31 has 0 values at ss_cold, 70 C"} \
+    range_two_values [list -spec $cases/range_two_values -config $config -pending $cases/pending] {fail "row cutoff_code0 has 2 values at tt, 0 C"} \
 ]
 
 # ----------------------------------------------------------------------------
@@ -132,6 +164,26 @@ proc check {folder expectation} {
             }
         }
         return ""
+    }
+
+    if {$kind eq "least"} {
+        set channel [open [file join $folder range_margins.rst]]
+        set text [regsub -all {\s+} [read $channel] " "]
+        close $channel
+        set words [lindex $expectation 1]
+        return [expr {[string first $words $text] >= 0 ? "" : "range margins lack '$words'"}]
+    }
+
+    if {$kind eq "range"} {
+        lassign $expectation -> corner temperature column wanted
+        set index [lsearch -exact {corner temperature code0 margin0 code31 margin31} $column]
+        foreach row [read_table [file join $folder range_margins.rst]] {
+            if {[lindex $row 0] eq $corner && [lindex $row 1] eq $temperature} {
+                set found [lindex $row $index]
+                return [expr {$found eq $wanted ? "" : "$corner $temperature $column is '$found', not '$wanted'"}]
+            }
+        }
+        return "no range margins at $corner, $temperature"
     }
 
     if {$kind eq "results"} {
