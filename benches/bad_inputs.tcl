@@ -247,7 +247,7 @@ foreach corner $corners {
             reference_tolerance {code_nominal fc_nominal_mhz fc_low_kept_mhz fc_high_kept_mhz
                                  code_low fc_low_trimmed_mhz code_high fc_high_trimmed_mhz} \
             trim_pin_floating {code_trimmed idd_trimmed_ua fc_trimmed_hz nref_trimmed_v idd_msb_ua
-                               fc_msb_hz nref_msb_v idd_lsb_ua fc_lsb_hz nref_lsb_v} \
+                               fc_msb_hz nref_msb_v idd_lsb_ua fc_lsb_hz nref_lsb_v read_msb read_lsb} \
             vcm_window {code_trimmed fc_vcm080_mhz gain_vcm080_db thd_vcm080_db fc_vcm085_mhz
                         gain_vcm085_db thd_vcm085_db fc_vcm090_mhz gain_vcm090_db thd_vcm090_db}]
         foreach key [dict get $wanted $bench] {
@@ -488,10 +488,13 @@ foreach name $names {
 lappend lines ""
 
 # A trim pin at mid-supply
+proc reads {fraction} {
+    return [expr {$fraction > 0.5 ? 1 : 0}]
+}
 set shifts {}
 set drops {}
 set sunk {}
-set held {}
+set read {}
 foreach name $names {
     set base [get $name trim_pin_floating fc_trimmed_hz]
     set nref [get $name trim_pin_floating nref_trimmed_v]
@@ -499,41 +502,49 @@ foreach name $names {
     foreach pin {msb lsb} label {trim4 trim0} {
         lappend shifts [expr {([get $name trim_pin_floating fc_${pin}_hz]/$base - 1)*100}]
         lappend drops [get $name trim_pin_floating idd_${pin}_ua]
-        if {$nref - [get $name trim_pin_floating nref_${pin}_v] > 0.005} {
+        if {abs($nref - [get $name trim_pin_floating nref_${pin}_v]) > 0.005} {
             lappend pins $label
         }
+        lappend read [reads [get $name trim_pin_floating read_$pin]]
     }
     if {[llength $pins] > 0} {
         lappend sunk "$name ([words $pins])"
-    }
-    if {[llength $pins] < 2} {
-        lappend held $name
     }
 }
 lappend lines "Trim pin at mid-supply"
 lappend lines "----------------------"
 lappend lines ""
 lappend lines "Each of trim4 (MSB) and trim0 (LSB) was in turn driven at vdd/2 through"
-lappend lines "its 1 kOhm, with the other bits at the levels of the trimmed code. The"
-lappend lines "cutoff then moves by [range $shifts %+.1f %] against the trimmed cutoff, and the"
-lappend lines "supply current reads [range $drops %.2f uA]. nref reaches the DAC only"
-lappend lines "through the pass gates of the bits, so when nref falls, current flows from"
-lappend lines "nref through the pass gate and the clamp of the bit at mid-supply to vss,"
-lappend lines "and every current that the reference sets falls with it."
+lappend lines "its 1 kOhm, with the other bits at the levels of the trimmed code. Every"
+lappend lines "trim pin feeds a Schmitt trigger, so a pin at vdd/2 reads as a clear or a"
+lappend lines "set bit and never leaves the pass gates and the clamp of its bit on"
+lappend lines "together."
 if {[llength $sunk] > 0} {
-    lappend lines "nref falls by more than 5 mV at [words $sunk]."
+    lappend lines "nref nevertheless moves by more than 5 mV at [words $sunk]."
+} else {
+    lappend lines "nref stays within 5 mV of its trimmed level at every corner."
 }
-if {[llength $held] > 0} {
-    lappend lines "Where nref holds ([words $held]), the pin acts as a bit that is partly or"
-    lappend lines "wholly set."
+lappend lines "The supply current and nref are read at the end of a 60 us transient"
+lappend lines "from a 10 us supply ramp. A Schmitt trigger at mid-supply has two"
+lappend lines "operating points, so the cutoff comes from an AC run with the bit at the"
+lappend lines "level that the pin reads after the ramp, and is read as the 3 dB point"
+lappend lines "below the gain at 100 Hz."
+if {[lsort -unique $read] eq {0}} {
+    lappend lines "The pin reads 0 after the ramp at every corner."
+} elseif {[lsort -unique $read] eq {1}} {
+    lappend lines "The pin reads 1 after the ramp at every corner."
 }
-lappend lines "Because the cutoff can fall far under 100 kHz, it is read here as the"
-lappend lines "3 dB point below the gain at 100 Hz."
-lappend lines "The supply current, the nref level and the cutoff are given in the"
-lappend lines "following table, with the change from the trimmed value in parentheses."
+lappend lines "The cutoff then moves by [range $shifts %+.1f %] against the trimmed"
+lappend lines "cutoff, by the weight of the bit wherever the pin reads otherwise than the"
+lappend lines "code. The supply current"
+lappend lines "reads [range $drops %.2f uA], which includes the current of the Schmitt"
+lappend lines "trigger at mid-supply."
+lappend lines "The supply current, the nref level, the bit that the pin reads and the"
+lappend lines "cutoff are given in the following table, with the change from the trimmed"
+lappend lines "value in parentheses."
 lappend lines ""
-foreach line [table {Corner Code Pins "Supply current (uA)" "nref (V)" "Cutoff"} \
-                    "12 8 20 20 12 28"] {
+foreach line [table {Corner Code Pins "Supply current (uA)" "nref (V)" "Reads" "Cutoff"} \
+                    "11 7 18 18 10 12 24"] {
     lappend lines $line
 }
 foreach name $names {
@@ -547,11 +558,13 @@ foreach name $names {
         if {$pin eq "trimmed"} {
             set idd_cell [format %.2f $idd]
             set fc_cell  [frequency $fc]
+            set read_cell "at the code"
         } else {
             set idd_cell "[format %.2f $idd] ([format %+.2f [expr {$idd - $base_idd}]])"
             set fc_cell  "[frequency $fc] ([format %+.1f [expr {($fc/$base_fc - 1)*100}]] %)"
+            set read_cell [reads [get $name trim_pin_floating read_$pin]]
         }
-        foreach line [row [list $name $code $label $idd_cell $nref $fc_cell]] {
+        foreach line [row [list $name $code $label $idd_cell $nref $read_cell $fc_cell]] {
             lappend lines $line
         }
     }

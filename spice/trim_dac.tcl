@@ -27,13 +27,36 @@ set unit_nfet    "sky130_fd_pr__nfet_01v8      w=4     l=4     nf=1  ad=1.16   a
 set switch_nfet  "sky130_fd_pr__nfet_01v8      w=0.42  l=0.15  nf=1  ad=0.122  as=0.122  pd=1.42  ps=1.42"
 set switch_pfet  "sky130_fd_pr__pfet_01v8      w=0.84  l=0.15  nf=1  ad=0.244  as=0.244  pd=2.26  ps=2.26"
 set pass_nfet    "sky130_fd_pr__nfet_01v8_lvt  w=1     l=0.15  nf=1  ad=0.29   as=0.29   pd=2.58  ps=2.58"
+set pull_nfet    "sky130_fd_pr__nfet_01v8      w=0.42  l=16    nf=1  ad=0.122  as=0.122  pd=1.42  ps=1.42"
 
 # ----------------------------------------------------------------------------
 # Netlist
 # ----------------------------------------------------------------------------
 
-proc device {name d g s b model} {
-    return [format "%-18s %-7s %-7s %-5s %-5s %s" $name $d $g $s $b $model]
+proc device {name d g s b model {widths {18 7 7 5 5}}} {
+    lassign $widths wn wd wg ws wb
+    return [format "%-${wn}s %-${wd}s %-${wg}s %-${ws}s %-${wb}s %s" $name $d $g $s $b $model]
+}
+
+# Buffer and switch nodes carry longer names
+set wide {18 11 11 10 4}
+
+# Pull-down, Schmitt trigger and the set and clear inverters of one pin
+proc input_buffer {pin name} {
+    global pull_nfet switch_nfet switch_pfet wide
+    set block {}
+    lappend block [device X${name}_PULL      $pin           vdd            vss           vss  $pull_nfet $wide]
+    lappend block [device X${name}_SCHMITTP1 ${pin}_up      $pin           vdd           vdd  $switch_pfet $wide]
+    lappend block [device X${name}_SCHMITTP2 ${pin}_b       $pin           ${pin}_up     vdd  $switch_pfet $wide]
+    lappend block [device X${name}_SCHMITTN2 ${pin}_b       $pin           ${pin}_down   vss  $switch_nfet $wide]
+    lappend block [device X${name}_SCHMITTN1 ${pin}_down    $pin           vss           vss  $switch_nfet $wide]
+    lappend block [device X${name}_HOLDP     ${pin}_up      ${pin}_b       vss           vdd  $switch_pfet $wide]
+    lappend block [device X${name}_HOLDN     ${pin}_down    ${pin}_b       vdd           vss  $switch_nfet $wide]
+    lappend block [device X${name}_SETP      ${pin}_set     ${pin}_b       vdd           vdd  $switch_pfet $wide]
+    lappend block [device X${name}_SETN      ${pin}_set     ${pin}_b       vss           vss  $switch_nfet $wide]
+    lappend block [device X${name}_CLEARP    ${pin}_clear   ${pin}_set     vdd           vdd  $switch_pfet $wide]
+    lappend block [device X${name}_CLEARN    ${pin}_clear   ${pin}_set     vss           vss  $switch_nfet $wide]
+    return $block
 }
 
 proc title {text} {
@@ -54,17 +77,35 @@ lappend lines ""
 lappend lines ".subckt trim_dac $ports"
 lappend lines ""
 
+# Input buffers
+lappend lines {*}[title "Input buffers"]
+lappend lines "* A pin at mid-supply must not leave the switches of its bit half on, or"
+lappend lines "* the pass gate and the clamp shunt nref to vss. Each pin therefore feeds"
+lappend lines "* a Schmitt trigger, whose feedback leaves no stable level between the"
+lappend lines "* rails (two plain inverters would rest at their trip point), and two"
+lappend lines "* inverters then drive the set and clear lines at full rail."
+lappend lines "* PULL reads an open pin as 0. At 0.42/16 it sinks 1.6 to 2.7 uA from the"
+lappend lines "* pin's driver with the pin high, and nothing from vdd. L = 20 um is not"
+lappend lines "* used because its model bin at W = 0.42 um gives NaN at ss and 0 C."
+lappend lines "* HOLDP and HOLDN at the size of the stacks put the thresholds near 0.38"
+lappend lines "* and 0.68 of vdd, so vdd/2 lies inside the hysteresis at every corner."
+lappend lines "* SET and CLEAR are minimum inverters, since each drives three switch"
+lappend lines "* gates only."
+for {set b 0} {$b < $bits} {incr b} {
+    lappend lines ""
+    lappend lines {*}[input_buffer trim$b TRIM$b]
+}
+lappend lines ""
+
 # Bit switches
 lappend lines {*}[title "Bit switches"]
 lappend lines "* Each bit drives one segment gate line shared by the four arrays, tied"
 lappend lines "* to nref when the bit is set and to vss when it is clear."
 for {set b 0} {$b < $bits} {incr b} {
     lappend lines ""
-    lappend lines [device XINVERT${b}P  trim${b}_b trim$b     vdd  vdd $switch_pfet]
-    lappend lines [device XINVERT${b}N  trim${b}_b trim$b     vss  vss $switch_nfet]
-    lappend lines [device XPASS${b}N    gate$b     trim$b     nref vss $pass_nfet]
-    lappend lines [device XPASS${b}P    gate$b     trim${b}_b nref vdd $switch_pfet]
-    lappend lines [device XCLAMP${b}    gate$b     trim${b}_b vss  vss $switch_nfet]
+    lappend lines [device XPASS${b}N    gate$b     trim${b}_set   nref vss $pass_nfet $wide]
+    lappend lines [device XPASS${b}P    gate$b     trim${b}_clear nref vdd $switch_pfet $wide]
+    lappend lines [device XCLAMP${b}    gate$b     trim${b}_clear vss  vss $switch_nfet $wide]
 }
 lappend lines ""
 
