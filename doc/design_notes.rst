@@ -68,7 +68,7 @@ the drawn wells (``make wells``). The n-well diodes use the kit's parasitic
 pd2nw cell, whose parameters are those of the n-well to substrate junction.
 The kit's diode cells carry a series resistance of 900e-12 ohm divided by
 the area in um^2, which is harmless with the anode on vss but gives a false
-operating point with the anode on a signal node (section 13). The two p-well
+operating point with the anode on a signal node (section 15). The two p-well
 to deep n-well junctions are therefore held as their capacitance at the
 reverse bias of normal operation.
 
@@ -613,7 +613,101 @@ pole and zero fit only with a negative pole. The fit now holds such a pole
 at zero and gives the phase to the zero alone, when the magnitude that this
 leaves is within 0.1 % (test case characterise_slight_rise).
 
-13. Design failures
+13. Distortion inside the passband
+==================================
+
+A low-IF receiver keeps its wanted signal up to about half the cutoff, so
+THD of a 100 mVpp tone is also judged at 500 kHz (row thd_500k of the
+project's own, at most -40 dB). HD2 leads at every corner and grows about
+in proportion to the tone frequency. In each transconductor the tone
+current of the driven device reaches the tail through its gate to source
+capacitance, and the pair splits that current by a ratio that the tone
+itself modulates. The level-shifted stack adds a delay that follows its
+current, because M1 and M4 run near weak inversion. Both products grow
+with the signal share of the tail current (about 29 % at 100 mVpp) and
+with the tone frequency.
+
+The attempts are listed below. Each was run on the schematic with
+``signoff sim signoff/duntra.toml thd_500k --corner C --samples 0
+--schematic`` and the headroom bench at fs_hot and sf_cold on copies of the
+netlists edited as shown (run T1). The starting point reads -38.5 dB at tt
+and -37.2 dB at sf_cold on the schematic.
+
+=====  ========================================  ===========  ===========  ==========================================
+No.    Change against the drawn core             tt (dB)      sf_cold      Walls
+=====  ========================================  ===========  ===========  ==========================================
+1a     M6 100 to 50 um                           -39.8                     M4 margin falls by about 22 mV
+1b     1a, M4 and M5 8 to 4 um, XM8 at half      -40.0                     M4 16 mV at fs_hot, 70 C (20 mV asked)
+       current
+1c     p-well junction of the tail left out      -38.6                     no effect
+1d     XC1 or XC2 at half area                   -38.4, -38.6              no effect
+2a     M1 and M2 32 to 16 um                     -40.0                     M5 -34 mV at sf_cold, 0 C, code 31
+2b     2a with 1b                                -41.5                     as 2a
+2c     pair 3.5/4 (same W/L, a quarter of the    -41.7                     pair output conductance doubles, input
+       gate area)                                                          share over 2 % at fs_hot
+3a     2b with Iu doubled and C1, C2 at 1.5      -46.7 (2b),  -37.6 (1b)   pfet margin -59 mV at sf_cold, no good
+       times                                     -46.1 (1b)                supply at fs_hot
+3b     pair 5/8 with Iu 1.4 times                -43.3        -42.8        tail DAC -22 mV at fs, 1.4 V, 0 C,
+                                                                           code 31, M5 3.7 mV at sf_cold
+3c     3b with 8/4 DAC units                     -42.7        -42.3        tail DAC -13 mV at the same point
+3d     pair 5.25/6 or 6/7 with Iu 1.4 times      -40.6, -39.3 -38.7, -38.4 walls met, the trimmed code falls to 3
+                                                                           to 5 and the current with it
+=====  ========================================  ===========  ===========  ==========================================
+
+Less capacitance on d4 and smaller mirror diodes give 1.5 to 3 dB, each at
+the cost of a wall that the core already holds with 2 to 17 mV. A larger
+signal share of the tail current needs a lower gm/Id in the pair, and so a
+larger gate drive, which the tail DAC cannot give at code 31 and 1.4 V
+(attempt 3b). At a fixed gm/Id (attempt 3d) the trim search lowers the
+code and returns to the same current. The row therefore stays open with
+the adopted core at -36.3 dB at tt and -36.0 dB at sf_cold, extracted
+(run S1). The pseudo-differential mode of two matched filters remains the
+way to cancel HD2.
+
+The adopted core moves margin instead. XM8 at 0.5/20 halves M6's current
+and raises Vsd4, which gives M4 at least 20 mV over its allowance at every
+corner (cascode_diode_saturation, now a 20 mV row) and lowers d4 at fs_hot,
+which helps the input share. XM3 at 3/8 lowers Vsd1 by about 9 mV, which
+moves margin from M1 at fs_hot to M5 at sf_cold and raises the top of the
+vcm window (section 4). On the way the 200 kHz THD at sf_cold moved from
+-45.0 to -45.7 dB (extracted), still short of the -46 dB stretch row.
+
+14. Trim pin inputs
+===================
+
+Each trim pin feeds a pull-down, a Schmitt trigger and two inverters that
+drive the set and clear lines of its bit at full rail, so a pin at
+mid-supply or left open can never leave the pass gates and the clamp of its
+bit on together. The thresholds, the pull-down current and the pin
+capacitance are given below (run I1, ``signoff sim benches/design.toml
+input_levels --corner C --samples 0``, schematic).
+
+=========================================  ==================================
+Quantity                                   Value over the five corners
+=========================================  ==================================
+Rising threshold                           0.877 V (sf_cold) to 1.138 V
+                                           (fs_hot), 1.004 V at tt
+Falling threshold                          0.443 V (sf_cold) to 0.692 V
+                                           (fs_hot), 0.565 V at tt
+Hysteresis                                 433 to 448 mV
+Pull-down current, pin high                1.61 uA (ss_cold) to 2.66 uA
+                                           (ff_hot), from the pin's driver
+Pin capacitance at 1 MHz                   28.2 to 28.6 fF low, 2.7 to
+                                           2.9 fF high
+=========================================  ==================================
+
+vdd/2 lies inside the hysteresis at every corner. A pin held at vdd/2 from
+power-up reads 0, and one that was high and falls to vdd/2 stays 1. The
+input_pins row runs every pin at vdd/2 through 1 kOhm, held at vdd/2 after
+starting high, and open (50 fF and a 1 POhm leak to vdd against the
+pull-down), each beside a copy with every pin driven, and reads the largest
+shift of nref. It reads under 0.001 mV at every corner (run I2, ``signoff
+sim signoff/duntra.toml input_pins --corner C --samples 0``), where the
+DAC without the buffers read 11.6 mV at tt and 334 mV at ff_hot. A pin at
+mid-supply draws up to 10.9 uA from vdd through its Schmitt trigger
+(ff_hot, trim4, run B1).
+
+15. Design failures
 ===================
 
 Each failure met so far is listed with its cause and fix.
@@ -693,6 +787,25 @@ Each failure met so far is listed with its cause and fix.
    * - Passband gain spread and THD over mismatch with 8/0.25 mirror pfets.
      - The copy error unbalances the pair.
      - Mirror pfets 32/1 with a bypass capacitor.
+   * - A trim pin at mid-supply shunted nref to vss (cutoff -99.9 % at
+       ff_hot, nref 0.169 V against 0.503 V, run B1).
+     - The pin and its one inverter drove the pass nfet, the pass pfet and
+       the clamp directly, so at vdd/2 all three conducted.
+     - Every pin feeds a pull-down, a Schmitt trigger and set and clear
+       inverters. The input_pins row holds nref within 5 mV with a pin at
+       vdd/2 or open (section 14).
+   * - The operating point failed with "timestep too small" once the pin
+       pull-down was 0.42/20.
+     - The kit's nfet_01v8 model bin for L = 20 um at W = 0.42 um returns
+       NaN at ss and 0 C.
+     - The pull-down is 0.42/16.
+   * - With trim4 at vdd/2 the operating point put the Schmitt trigger in
+       state 1 (2.751 MHz at tt), while a supply ramp leaves it at 0
+       (1.994 MHz). A .nodeset did not change this.
+     - A Schmitt trigger at an input inside its hysteresis has two stable
+       states, and the operating point picks one without a history.
+     - The bad-input bench reads the bit at the end of a supply ramp and
+       runs AC with it, and every pin bench starts from a ramp.
    * - Trim search and range bench lost their vectors between codes.
      - Each new analysis makes a new current plot, so vectors of the
        previous plot were out of reach.
