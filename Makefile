@@ -10,8 +10,10 @@ PDK_ROOT   ?= /opt/pdk
 export PDK_ROOT
 PYTHON_EXE ?= python3
 MAGICRC    := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+DRC_DECK   := $(PDK_ROOT)/sky130A/libs.tech/klayout/drc/sky130A_mr.drc
+ABUTMENTS  := side_by_side right_edges left_edges
 
-.PHONY: sim bench measure-test test loop-margins crossings curves tables bad-inputs layout views png wells model sweep clean
+.PHONY: sim bench measure-test test loop-margins crossings curves tables bad-inputs layout views png wells pair-drc model sweep clean
 
 # Trimmed AC response at one corner
 sim:
@@ -37,6 +39,7 @@ views:
 	@mkdir -p build/views
 	tclsh spice/trim_dac.tcl build/views/trim_dac.sp
 	tclsh benches/ota_replica.tcl build/views/ota_replica.sp
+	tclsh benches/ota_fingers.tcl build/views/ota_fingers.sp
 
 # Picture for the documents, committed with its generator
 png: layout
@@ -45,6 +48,24 @@ png: layout
 # Well areas and perimeters for spice/ota_wells.sp
 wells: layout
 	$(PYTHON_EXE) layout/wells.py build/gds/ota.gds
+
+# Two cores abutted at their boundaries, side by side and flipped edge to
+# like edge, checked by Magic's full rules and the kit's KLayout deck,
+# outside CI. Magic exits 0 after a script error, so its count lines decide.
+pair-drc: layout
+	@mkdir -p build/pair_drc
+	@rm -f build/pair_drc/*.gds build/pair_drc/*.lyrdb
+	cd build/pair_drc && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/pair_drc.tcl \
+	  </dev/null >magic.log 2>&1
+	@test $$(grep -c 'Magic errors' build/pair_drc/magic.log) -eq 3 || \
+	  { cat build/pair_drc/magic.log; echo "pair-drc: Magic did not check every arrangement"; exit 1; }
+	@grep 'Magic errors' build/pair_drc/magic.log
+	@cd build/pair_drc && for name in $(ABUTMENTS); do \
+	  klayout -b -r $(DRC_DECK) -rd input=$$name.gds -rd report=$$name.lyrdb -rd top_cell=$$name \
+	    -rd topcell=$$name -rd thr=1 -rd threads=1 -rd feol=1 -rd beol=1 -rd offgrid=1 >$$name.log 2>&1; \
+	  test -s $$name.lyrdb || { cat $$name.log; echo "pair-drc: KLayout wrote no $$name.lyrdb"; exit 1; }; \
+	  echo "$$name: $$(grep -c '<item>' $$name.lyrdb) KLayout errors"; \
+	done
 
 # Verilog-A transconductor, compiled for ngspice
 # OpenVAF reports on stderr and exits 0 after some errors, so the file decides.

@@ -15,20 +15,32 @@ set sink_w      0.5  ;  set sink_l      8.0
 set c1_w       19.0  ;  set c1_l       19.0
 set c2_w        7.9  ;  set c2_l        7.9
 
+source [file join [file dirname [info script]] finger_plan.tcl]
+
 # ----------------------------------------------------------------------------
 # Floorplan (um)
 # ----------------------------------------------------------------------------
 
-# Vertical metal3 trunks
-array set trunk {vdd -3.0  d1 -2.0  g1 -1.0  d2 0.0  d4 1.0  g4 2.0  out 3.0}
+# Vertical metal3 trunks. vss runs on the followers' ring spine.
+set left_edge   -5.5
+array set trunk [list vss $left_edge nbs -4.0 vdd -3.0 d1 -2.0 g1 -1.0 d2 0.0 d4 1.0 g4 2.0 out 3.0]
 set trunk_width  0.4
 
 set pair_y       0.0
-set left_edge   -5.5
-set cascode_y   35.81
-set mirror_y    45.97
-set c1_origin   {18.5 16.0}
-set c2_origin   {18.5 34.0}
+set well_margin  1.4
+set row_gap      1.0
+set route_gap    1.4
+
+# Each well keeps half its spacing rule to the cell boundary, so cores can
+# abut in either orientation: 6.3 um between deep n-wells, 1.27 um between
+# n-wells, and 4.5 um from an n-well to a neighbour's deep n-well.
+set deep_nwell_edge  3.15
+set nwell_edge       1.4
+set edge             0.5
+
+# Ports leave the cell at its top and bottom edges
+set top_ports    {vss nbs vdd d1 d4 out}
+set bottom_ports {inp inn tail}
 
 # ----------------------------------------------------------------------------
 # Drawing procedures
@@ -113,67 +125,139 @@ proc place {name x y} {
     select clear
 }
 
-# Guard ring half width and half height
+# Guard ring half width and half height, to the ring's centre line
 proc half {name} {
     set ring [instance list abutment $name]
     return [list [expr {([lindex $ring 2] - [lindex $ring 0]) / 400.0}] \
                  [expr {([lindex $ring 3] - [lindex $ring 1]) / 400.0}]]
 }
 
-# Finger pitch of the kit's generator, which interleaves gate contacts under 0.26 um
-proc pitch {length fingers} {
-    if {$fingers > 1 && $length < 0.26} { return [expr {$length + 0.33}] }
-    return [expr {$length + 0.29}]
+# ----------------------------------------------------------------------------
+# Rows of fingers
+# ----------------------------------------------------------------------------
+
+# Stripe k and finger k of a row of count fingers centred on x
+proc stripe {x length count k} {
+    return [expr {$x + ($k - $count / 2.0) * [pitch $length $count]}]
 }
 
-# Source and drain stripe k of a device centred on x
-proc stripe {x length fingers k} {
-    return [expr {$x + ($k - $fingers / 2.0) * [pitch $length $fingers]}]
+proc finger {x length count k} {
+    return [expr {$x + ($k - ($count - 1) / 2.0) * [pitch $length $count]}]
 }
 
-proc finger {x length fingers k} {
-    return [expr {$x + ($k - ($fingers - 1) / 2.0) * [pitch $length $fingers]}]
-}
-
-# Gate contact row above a device of finger width w
-proc gate_y {y w type} {
+# Gate contact rows above (side 1) and below (side -1) a row
+proc pad_y {y width type side} {
     set offset [expr {$type eq "pfet" ? 0.32 : 0.275}]
-    return [expr {$y + $w / 2.0 + $offset}]
+    return [expr {$y + $side * ($width / 2.0 + $offset)}]
 }
 
-# Shorts a dummy's stripes and gate at its top
-proc short_dummy {x y w length type} {
-    set reach [expr {[pitch $length 1] / 2.0 + 0.115}]
-    set top [gate_y $y $w $type]
-    fill m1 [expr {$x - $reach}] [expr {$y + $w / 2.0 - 0.3}] \
-            [expr {$x + $reach}] [expr {$top + 0.115}]
+# The generator alternates the gate contacts of short gates, bottom first
+proc pad_sides {length count k} {
+    if {$count > 1 && $length < 0.26} {
+        return [expr {$k % 2 ? 1 : -1}]
+    }
+    return {-1 1}
 }
 
-# Matched row centred on x = 0 with a one-finger dummy at each end. Returns
-# the dummies' offset and the row's half length over the dummies.
-proc matched_row {name type w length fingers y} {
-    device $name         $type w $w l $length nf $fingers
-    device ${name}_left  $type w $w l $length nf 1 viagl 100
-    device ${name}_right $type w $w l $length nf 1 viagr 100
-    lassign [half $name] row_half_width row_half_height
-    lassign [half ${name}_left] dummy_half_width dummy_half_height
-    set dummy_x [expr {$row_half_width + $dummy_half_width}]
-    place $name 0 $y
-    place ${name}_left  [expr {-$dummy_x}] $y
-    place ${name}_right $dummy_x $y
-    return [list $dummy_x [expr {$dummy_x + $dummy_half_width}]]
+proc pad_half {length} {
+    return [expr {max($length / 2.0 - 0.02, 0.145)}]
 }
 
-# Shorts both dummies of a row and ties them to the well bar at bar_y
-proc tie_dummies {dummy_x row_end y bar_y w length type} {
-    foreach side {-1 1} {
-        set x [expr {$side * $dummy_x}]
-        short_dummy $x $y $w $length $type
-        foreach k {0 1} {
-            cut via1 [stripe $x $length 1 $k] $bar_y
+# Metal2 bar levels inside the fingers, bottom to top, clear of the dummy
+# ties at the finger ends
+proc levels {y width nets} {
+    set count [llength $nets]
+    set step [expr {$count > 1 ? min(1.0, ($width - 1.2) / ($count - 1)) : 0}]
+    set k 0
+    foreach net $nets {
+        dict set found $net [expr {$y + ($k - ($count - 1) / 2.0) * $step}]
+        incr k
+    }
+    return $found
+}
+
+# Vias from the stripes beside a drawn device to their nets' bars. Returns
+# the stripe positions of each net.
+proc stripe_vias {plan x length bars} {
+    set count [llength $plan]
+    set found {}
+    for {set k 0} {$k <= $count} {incr k} {
+        set net [stripe_net $plan $k]
+        set beside {}
+        if {$k > 0}      { lappend beside [lindex $plan [expr {$k - 1}] 0] }
+        if {$k < $count} { lappend beside [lindex $plan $k 0] }
+        if {![dict exists $bars $net] || $beside eq "dummy" || $beside eq {dummy dummy}} {
+            continue
         }
-        set outer [stripe $x $length 1 [expr {$side > 0 ? 1 : 0}]]
-        hbar m1 $outer [expr {$side * $row_end}] $y 0.3
+        set at [stripe $x $length $count $k]
+        cut via1 $at [dict get $bars $net]
+        dict lappend found $net $at
+    }
+    return $found
+}
+
+# Metal2 bar of a net over its stripes and out to any further points
+proc net_bar {net y points} {
+    hbar m2 [tcl::mathfunc::min {*}$points] [tcl::mathfunc::max {*}$points] $y 0.32
+}
+
+# Metal1 bar over the gate contacts of one device on one side. Its fingers
+# must stand together, so that the bar crosses no other gate.
+proc gate_bar {plan x y width length type owner side} {
+    set count [llength $plan]
+    set mine {}
+    for {set k 0} {$k < $count} {incr k} {
+        if {[lindex $plan $k 0] eq $owner} {
+            lappend mine $k
+        }
+    }
+    if {[lindex $mine end] - [lindex $mine 0] != [llength $mine] - 1} {
+        error "gate bar: the fingers of $owner do not stand together"
+    }
+    set reach [pad_half $length]
+    set first [expr {[finger $x $length $count [lindex $mine 0]] - $reach}]
+    set last  [expr {[finger $x $length $count [lindex $mine end]] + $reach}]
+    set row   [pad_y $y $width $type $side]
+    hbar m1 $first $last $row 0.23
+    return [list [expr {($first + $last) / 2.0}] $row]
+}
+
+# Joins the dummies at each end, their gate contacts and the stripe that
+# they share with the row, in metal1 on the given sides. Next to the row
+# the join keeps to the stripe ends, clear of the first gate contact.
+proc tie_dummies {plan x y width length type dummies sides} {
+    set count [llength $plan]
+    set reach [pad_half $length]
+    if {$dummies == 0} {
+        return
+    }
+    foreach side $sides {
+        set inner [expr {$y + $side * ($width / 2.0 - 0.3)}]
+        set end   [expr {$y + $side * $width / 2.0}]
+        set outer [expr {[pad_y $y $width $type $side] + $side * 0.115}]
+        foreach {outer_stripe shared_stripe toward} [list 0 $dummies 1 $count [expr {$count - $dummies}] -1] {
+            set from [expr {[stripe $x $length $count $outer_stripe] - $toward * 0.115}]
+            set to   [expr {[stripe $x $length $count $shared_stripe] + $toward * 0.115}]
+            fill m1 $from $inner $to $end
+            set last {}
+            for {set n 0} {$n < $dummies} {incr n} {
+                set k [expr {$toward > 0 ? $n : $count - 1 - $n}]
+                if {$side in [pad_sides $length $count $k]} {
+                    set last [expr {[finger $x $length $count $k] + $toward * $reach}]
+                }
+            }
+            if {$last ne ""} {
+                fill m1 $from $end $last $outer
+            }
+        }
+    }
+}
+
+# Metal1 from a row's outer stripes to the via strips of its guard ring
+proc tie_ring {x y length count ring_half sides} {
+    foreach side $sides {
+        set outer [stripe $x $length $count [expr {$side > 0 ? $count : 0}]]
+        hbar m1 $outer [expr {$x + $side * $ring_half}] $y 0.3
     }
 }
 
@@ -181,208 +265,244 @@ proc tie_dummies {dummy_x row_end y bar_y w length type} {
 # Input pair in deep n-well
 # ----------------------------------------------------------------------------
 
-set pair_fw [expr {$pair_w / $pair_nf}]
-set pair_fingers [expr {2 * $pair_nf}]
-lassign [matched_row pair nfet_01v8_lvt $pair_fw $pair_l $pair_fingers $pair_y] dummy_x row_end
+set pair_fw    [expr {$pair_w / $pair_nf}]
+set pair_plan  [row_plan {{XM9 inp tail d4} {XM10 inn tail out}} $pair_nf $row_dummies(pair)]
+set pair_count [llength $pair_plan]
+device pair nfet_01v8_lvt w $pair_fw l $pair_l nf $pair_count viagl 100 viagr 100
+place pair 0 $pair_y
 lassign [half pair] pair_half_width pair_half_height
 
-# Stripes in the order A B B A
-set pair_stripes {d4 tail out tail d4}
-if {[llength $pair_stripes] != $pair_fingers + 1} { error "pair stripes do not fit $pair_fingers fingers" }
-array set bar_y [list tail [expr {$pair_y - 1.0}] d4 $pair_y out [expr {$pair_y + 1.0}]]
-hbar m2 [expr {-$row_end}] $row_end $bar_y(tail) 0.32
-hbar m2 [stripe 0 $pair_l $pair_fingers 0] [stripe 0 $pair_l $pair_fingers $pair_fingers] $bar_y(d4) 0.32
-hbar m2 [stripe 0 $pair_l $pair_fingers 2] $trunk(out) $bar_y(out) 0.32
-set k 0
-foreach net $pair_stripes {
-    cut via1 [stripe 0 $pair_l $pair_fingers $k] $bar_y($net)
-    incr k
+# tail lowest, so that its port leaves downwards past no other bar
+set bars [levels $pair_y $pair_fw {tail d4 out}]
+set stripes [stripe_vias $pair_plan 0 $pair_l $bars]
+net_bar tail [dict get $bars tail] [dict get $stripes tail]
+net_bar d4   [dict get $bars d4]   [concat [dict get $stripes d4] $trunk(d4)]
+net_bar out  [dict get $bars out]  [concat [dict get $stripes out] $trunk(out)]
+tap d4  [dict get $bars d4]
+tap out [dict get $bars out]
+set port_start(tail) [list 0 [dict get $bars tail] m2]
+
+# Gates below, towards their ports, and dummies tied above
+foreach {owner net} {XM9 inp XM10 inn} {
+    lassign [gate_bar $pair_plan 0 $pair_y $pair_fw $pair_l nfet $owner -1] x y
+    cut via1 $x $y
+    set port_start($net) [list $x $y m2]
 }
-tap d4 $bar_y(d4)
-tap out $bar_y(out)
+tie_dummies $pair_plan 0 $pair_y $pair_fw $pair_l nfet $row_dummies(pair) 1
 
-# Dummies and the p-well ring sit on tail
-tie_dummies $dummy_x $row_end $pair_y $bar_y(tail) $pair_fw $pair_l nfet
+# The p-well ring sits on tail through the outer dummy stripes
+tie_ring 0 $pair_y $pair_l $pair_count $pair_half_width {-1 1}
 
-# Inner fingers on inn, outer ones on inp
-set pair_gate [gate_y $pair_y $pair_fw nfet]
-set reach [expr {$pair_l / 2.0 - 0.02}]
-hbar m1 [expr {[finger 0 $pair_l $pair_fingers 1] - $reach}] \
-        [expr {[finger 0 $pair_l $pair_fingers 2] + $reach}] $pair_gate 0.23
-set inp_left  [finger 0 $pair_l $pair_fingers 0]
-set inp_right [finger 0 $pair_l $pair_fingers 3]
-cut via1 $inp_left  $pair_gate
-cut via1 $inp_right $pair_gate
-hbar m2 $inp_left $inp_right $pair_gate 0.32
-
-tag inn  m1 0 $pair_gate
-tag inp  m2 [expr {$inp_left + 1.0}] $pair_gate
-tag tail m2 0 $bar_y(tail)
-
-# Deep n-well on vdd
-set well_margin 1.4
-area [expr {-$row_end - $well_margin}] [expr {$pair_y - $pair_half_height - $well_margin}] \
-     [expr {$row_end + $well_margin}] [expr {$pair_y + $pair_half_height + $well_margin}]
+# Deep n-well, its ring strapped to vdd in metal1 all round
+set dnw_x1 [expr {-$pair_half_width - $well_margin}]
+set dnw_x2 [expr {$pair_half_width + $well_margin}]
+set dnw_y1 [expr {$pair_y - $pair_half_height - $well_margin}]
+set dnw_y2 [expr {$pair_y + $pair_half_height + $well_margin}]
+area $dnw_x1 $dnw_y1 $dnw_x2 $dnw_y2
 sky130::deep_nwell_draw
-set ring_y [expr {$pair_y + $pair_half_height + $well_margin + 0.03}]
-cut mcon [expr {$trunk(vdd) - 0.5}] $ring_y
-fill m1 [expr {$trunk(vdd) - 0.8}] [expr {$ring_y - 0.25}] [expr {$trunk(vdd) + 0.25}] [expr {$ring_y + 0.25}]
-tap_low vdd $ring_y
+
+set ring_x1 [expr {$dnw_x1 - 0.03}]
+set ring_x2 [expr {$dnw_x2 + 0.03}]
+set ring_y1 [expr {$dnw_y1 - 0.03}]
+set ring_y2 [expr {$dnw_y2 + 0.03}]
+foreach {x1 y1 x2 y2} [list \
+        [expr {$ring_x1 + 0.3}] $ring_y1 [expr {$ring_x2 - 0.3}] $ring_y1 \
+        [expr {$ring_x1 + 0.3}] $ring_y2 [expr {$ring_x2 - 0.3}] $ring_y2 \
+        $ring_x1 [expr {$ring_y1 + 0.3}] $ring_x1 [expr {$ring_y2 - 0.3}] \
+        $ring_x2 [expr {$ring_y1 + 0.3}] $ring_x2 [expr {$ring_y2 - 0.3}]] {
+    area [expr {$x1 - 0.085}] [expr {$y1 - 0.085}] [expr {$x2 + 0.085}] [expr {$y2 + 0.085}]
+    sky130::mcon_draw
+}
+foreach x [list $ring_x1 $ring_x2] {
+    foreach y [list $ring_y1 $ring_y2] {
+        fill m1 [expr {$x - 0.4}] [expr {$y - 0.115}] [expr {$x + 0.4}] [expr {$y + 0.115}]
+        fill m1 [expr {$x - 0.115}] [expr {$y - 0.4}] [expr {$x + 0.115}] [expr {$y + 0.4}]
+    }
+}
+tap_low vdd $ring_y2
 
 # ----------------------------------------------------------------------------
 # Followers and sinks on the substrate
 # ----------------------------------------------------------------------------
 
+set m8_plan [row_plan {{XM8 nbs vss g4}} 1 $row_dummies(m8)]
+set m7_plan [row_plan {{XM7 nbs vss g1}} 1 $row_dummies(m7)]
+set m6_plan [row_plan {{XM6 d4 g4 vdd}} $m6_nf $row_dummies(m6)]
+set m3_plan [row_plan {{XM3 d1 g1 vdd}} 1 $row_dummies(m3)]
+set m6_fw [expr {$m6_w / $m6_nf}]
+
 device m8 nfet_01v8 w $sink_w l $sink_l nf 1 viagl 100
 device m7 nfet_01v8 w $sink_w l $sink_l nf 1 viagl 100
-device m6 nfet_01v8 w [expr {$m6_w / $m6_nf}] l $m6_l nf $m6_nf viagl 100
 device m3 nfet_01v8 w $m3_w l $m3_l nf 1 viagl 100
+device m6 nfet_01v8 w $m6_fw l $m6_l nf $m6_nf viagr 100
 
-set y [expr {$ring_y + 0.4 + 1.5}]
-foreach name {m8 m7 m6 m3} {
+# Sinks and M3 stand under the trunks, M6 left of them, all on the vss
+# spine. M6's ring keeps apart from the others, because coincident ring
+# sides of different heights put their contacts out of step.
+set y [expr {$ring_y2 + 0.4 + 1.5}]
+set substrate_bottom $y
+foreach name {m8 m7 m3} {
     lassign [half $name] half_width half_height
     set device_x($name) [expr {$left_edge + $half_width}]
     set device_y($name) [expr {$y + $half_height}]
     place $name $device_x($name) $device_y($name)
-    set y [expr {$y + 2 * $half_height + 1.0}]
+    set y [expr {$y + 2 * $half_height + $row_gap}]
 }
-set substrate_top [expr {$y - 1.0}]
-set substrate_bottom [expr {$device_y(m8) - [lindex [half m8] 1]}]
+lassign [half m6] half_width half_height
+set device_x(m6) [expr {$left_edge - $row_gap - $half_width}]
+set device_y(m6) [expr {$substrate_bottom + $half_height}]
+place m6 $device_x(m6) $device_y(m6)
+set substrate_top [expr {max($y - $row_gap, $substrate_bottom + 2 * $half_height)}]
 
-# Sink sources to the ring, drains to g1 and g4
-foreach {name net} {m7 g1 m8 g4} {
-    set source [stripe $device_x($name) $sink_l 1 0]
-    set drain  [stripe $device_x($name) $sink_l 1 1]
-    hbar m1 $left_edge $source $device_y($name) 0.3
-    cut via1 $drain $device_y($name)
-    hbar m2 $trunk($net) $drain $device_y($name) 0.32
-    tap $net $device_y($name)
+# Sink sources to the ring spine, drains to g1 and g4
+foreach {name plan} [list m7 $m7_plan m8 $m8_plan] {
+    set x $device_x($name)
+    set y $device_y($name)
+    set net [stripe_net $plan 1]
+    hbar m1 $left_edge [stripe $x $sink_l 1 0] $y 0.3
+    cut via1 [stripe $x $sink_l 1 1] $y
+    hbar m2 $trunk($net) [stripe $x $sink_l 1 1] $y 0.32
+    tap $net $y
 }
 
 # Sink gates on nbs
-set nbs_low  [gate_y $device_y(m8) $sink_w nfet]
-set nbs_high [expr {2 * $device_y(m7) - [gate_y $device_y(m7) $sink_w nfet]}]
+set nbs_low  [pad_y $device_y(m8) $sink_w nfet 1]
+set nbs_high [pad_y $device_y(m7) $sink_w nfet -1]
 vbar m1 0 [expr {$nbs_low - 0.115}] [expr {$nbs_high + 0.115}] 0.3
-tag nbs m1 0 [expr {($nbs_low + $nbs_high) / 2.0}]
+tap_low nbs $nbs_low
 
-# M6 stripes and gate rows
-set m6_fw [expr {$m6_w / $m6_nf}]
-set g4_y  [expr {$device_y(m6) - 2.0}]
-set vdd_y [expr {$device_y(m6) + 2.0}]
-for {set k 0} {$k <= $m6_nf} {incr k} {
-    cut via1 [stripe $device_x(m6) $m6_l $m6_nf $k] [expr {$k % 2 ? $g4_y : $vdd_y}]
+# M3 stripes to vdd and g1, gate to d1
+set x $device_x(m3)
+set y $device_y(m3)
+set bars [dict create vdd [expr {$y - 0.6}] g1 [expr {$y + 0.6}]]
+set stripes [stripe_vias $m3_plan $x $m3_l $bars]
+foreach net {vdd g1} {
+    net_bar $net [dict get $bars $net] [concat [dict get $stripes $net] $trunk($net)]
+    tap $net [dict get $bars $net]
 }
-hbar m2 [stripe $device_x(m6) $m6_l $m6_nf 0] $trunk(g4) $g4_y 0.32
-hbar m2 [stripe $device_x(m6) $m6_l $m6_nf 0] [stripe $device_x(m6) $m6_l $m6_nf $m6_nf] $vdd_y 0.32
-tap g4 $g4_y
-tap vdd $vdd_y
-set first [expr {[finger $device_x(m6) $m6_l $m6_nf 0] - 0.145}]
-foreach row [list [gate_y $device_y(m6) $m6_fw nfet] [expr {2 * $device_y(m6) - [gate_y $device_y(m6) $m6_fw nfet]}]] {
-    hbar m1 $first [expr {$trunk(d4) + 0.2}] $row 0.23
-    tap_low d4 $row
-}
+tap_low d1 [pad_y $y $m3_w nfet 1]
 
-# M3 drain, source and gate
-set vdd_y [expr {$device_y(m3) - 0.6}]
-set g1_y  [expr {$device_y(m3) + 0.6}]
-cut via1 [stripe $device_x(m3) $m3_l 1 0] $vdd_y
-cut via1 [stripe $device_x(m3) $m3_l 1 1] $g1_y
-hbar m2 [stripe $device_x(m3) $m3_l 1 0] $trunk(vdd) $vdd_y 0.32
-hbar m2 $trunk(g1) [stripe $device_x(m3) $m3_l 1 1] $g1_y 0.32
-tap vdd $vdd_y
-tap g1 $g1_y
-set m3_gate [gate_y $device_y(m3) $m3_w nfet]
-tap_low d1 $m3_gate
+# M6 reaches the trunks in metal4 over the sinks and M3: its stripes through
+# metal2 bars, both gate rows through a metal3 bar at their left ends.
+set x $device_x(m6)
+set y $device_y(m6)
+set bars [dict create g4 [expr {$y - 2.0}] vdd [expr {$y + 2.0}]]
+set stripes [stripe_vias $m6_plan $x $m6_l $bars]
+foreach net {g4 vdd} {
+    set row [dict get $bars $net]
+    set points [dict get $stripes $net]
+    net_bar $net $row $points
+    set end [tcl::mathfunc::max {*}$points]
+    cut via2 $end $row
+    fill m3 [expr {$end - 0.25}] [expr {$row - 0.25}] [expr {$end + 0.25}] [expr {$row + 0.25}]
+    cut via3 $end $row
+    hbar m4 [expr {$end - 0.2}] [expr {$trunk($net) + 0.3}] $row 0.6
+    tap_above $net $row
+}
+set first [expr {[finger $x $m6_l $m6_nf 0] - [pad_half $m6_l]}]
+set last  [expr {[finger $x $m6_l $m6_nf [expr {$m6_nf - 1}]] + [pad_half $m6_l]}]
+set join  [expr {$first + 0.2}]
+foreach side {-1 1} {
+    set row [pad_y $y $m6_fw nfet $side]
+    hbar m1 $first $last $row 0.23
+    cut via1 $join $row
+    cut via2 $join $row
+}
+vbar m3 $join [pad_y $y $m6_fw nfet -1] [pad_y $y $m6_fw nfet 1] 0.4
+cut via3 $join $y
+hbar m4 [expr {$join - 0.2}] [expr {$trunk(d4) + 0.3}] $y 0.6
+tap_above d4 $y
 
 # Ring spine on vss
 vbar m1 $left_edge $substrate_bottom $substrate_top 0.23
-tag vss m1 $left_edge [expr {($substrate_bottom + $substrate_top) / 2.0}]
+fill m1 [expr {$left_edge - $row_gap - 0.115}] [expr {$device_y(m6) - 1.0}] $left_edge [expr {$device_y(m6) + 1.0}]
+tap_low vss [expr {$substrate_top - 0.3}]
 
 # ----------------------------------------------------------------------------
 # Cascode pair in the d4 well
 # ----------------------------------------------------------------------------
 
-# A B B A between dummies, one finger a cell. The coincident guard rings
-# make one n-well.
+# One row a device, both with the same plan, so that M4 and M5 see the same
+# distances to their diffusion edges. The coincident guard rings make one
+# n-well.
 set cascode_fw [expr {$cascode_w / $cascode_nf}]
-set cells {cascode_left m4_a m5_a m5_b m4_b cascode_right}
-device cascode_left  pfet_01v8 w $cascode_fw l $cascode_l nf 1 viagl 100
-foreach name {m4_a m5_a m5_b m4_b} {
-    device $name pfet_01v8 w $cascode_fw l $cascode_l nf 1
-}
-device cascode_right pfet_01v8 w $cascode_fw l $cascode_l nf 1 viagr 100
-lassign [half m4_a] cell_half_width cell_half_height
-set count [llength $cells]
-for {set n 0} {$n < $count} {incr n} {
-    set cell_x([lindex $cells $n]) [expr {($n - ($count - 1) / 2.0) * 2 * $cell_half_width}]
-    place [lindex $cells $n] $cell_x([lindex $cells $n]) $cascode_y
-}
+set m4_plan [row_plan {{XM4 g4 d1 d4}} $cascode_nf $row_dummies(cascode4)]
+set m5_plan [row_plan {{XM5 g4 d2 out}} $cascode_nf $row_dummies(cascode5)]
+set cascode_count [llength $m4_plan]
+device m4 pfet_01v8 w $cascode_fw l $cascode_l nf $cascode_count viagl 100
+device m5 pfet_01v8 w $cascode_fw l $cascode_l nf $cascode_count
+lassign [half m4] cell_half_width cell_half_height
+set cascode_y [expr {$substrate_top + $row_gap + 0.265 + $cell_half_height}]
+set cell_x(m4) [expr {-$cell_half_width}]
+set cell_x(m5) $cell_half_width
+place m4 $cell_x(m4) $cascode_y
+place m5 $cell_x(m5) $cascode_y
 
-array set bar_y [list d1 [expr {$cascode_y - 1.5}] d2 [expr {$cascode_y - 0.5}] \
-                      d4 [expr {$cascode_y + 0.5}] out [expr {$cascode_y + 1.5}]]
-set row_end [expr {$count * $cell_half_width}]
-foreach net {d1 d2 d4 out} {
-    hbar m2 [expr {-$row_end}] $row_end $bar_y($net) 0.32
-    tap $net $bar_y($net)
-}
-foreach {name source drain} {m4_a d1 d4 m5_a d2 out m5_b d2 out m4_b d1 d4} {
-    cut via1 [stripe $cell_x($name) $cascode_l 1 0] $bar_y($source)
-    cut via1 [stripe $cell_x($name) $cascode_l 1 1] $bar_y($drain)
-}
-
-# Gate rows join the contacts top and bottom, because each contact alone is
-# under the metal1 minimum area.
-set top [gate_y $cascode_y $cascode_fw pfet]
-set bottom [expr {2 * $cascode_y - $top}]
-set first [expr {$cell_x(m4_a) - 0.145}]
-set last  [expr {$cell_x(m4_b) + 0.145}]
-hbar m1 $first $last $top 0.23
-hbar m1 $first $last $bottom 0.23
-tap_low g4 $top
-
-# Dummies and the well on d4
-foreach {name side} {cascode_left -1 cascode_right 1} {
-    short_dummy $cell_x($name) $cascode_y $cascode_fw $cascode_l pfet
-    set reach [expr {[pitch $cascode_l 1] / 2.0 + 0.115}]
-    fill m1 [expr {$cell_x($name) - $reach}] [expr {$bottom - 0.115}] \
-            [expr {$cell_x($name) + $reach}] [expr {$cascode_y - $cascode_fw / 2.0 + 0.3}]
-    foreach k {0 1} {
-        cut via1 [stripe $cell_x($name) $cascode_l 1 $k] $bar_y(d4)
+set bars [levels $cascode_y $cascode_fw {d1 d4 d2 out}]
+foreach {name plan row nets} [list m4 $m4_plan cascode4 {d1 d4} m5 $m5_plan cascode5 {d2 out}] {
+    set stripes [stripe_vias $plan $cell_x($name) $cascode_l $bars]
+    foreach net $nets {
+        net_bar $net [dict get $bars $net] [concat [dict get $stripes $net] $trunk($net)]
+        tap $net [dict get $bars $net]
     }
-    hbar m1 [stripe $cell_x($name) $cascode_l 1 0] [stripe $cell_x($name) $cascode_l 1 1] $bar_y(d4) 0.26
-    set outer [stripe $cell_x($name) $cascode_l 1 [expr {$side > 0 ? 1 : 0}]]
-    hbar m1 $outer [expr {$side * $row_end}] $bar_y(d4) 0.3
+    tie_dummies $plan $cell_x($name) $cascode_y $cascode_fw $cascode_l pfet $row_dummies($row) {-1 1}
+}
+tie_ring $cell_x(m4) $cascode_y $cascode_l $cascode_count $cell_half_width -1
+
+# Each gate contact of a short gate alone is under the metal1 minimum area,
+# so each is widened and taken to g4 in metal2 along its contact row.
+set reach [expr {max(0.3, [pad_half $cascode_l])}]
+foreach side {-1 1} {
+    set row [pad_y $cascode_y $cascode_fw pfet $side]
+    set points $trunk(g4)
+    foreach {name plan} [list m4 $m4_plan m5 $m5_plan] {
+        for {set k 0} {$k < $cascode_count} {incr k} {
+            if {[lindex $plan $k 0] ne "dummy" && $side in [pad_sides $cascode_l $cascode_count $k]} {
+                set x [finger $cell_x($name) $cascode_l $cascode_count $k]
+                hbar m1 [expr {$x - $reach}] [expr {$x + $reach}] $row 0.23
+                cut via1 $x $row
+                lappend points $x
+            }
+        }
+    }
+    net_bar g4 $row $points
+    tap g4 $row
 }
 
 # ----------------------------------------------------------------------------
 # Mirror in the d1 well
 # ----------------------------------------------------------------------------
 
-# Order A B B A A B B A with the drains outside and in the middle, so that
-# the forward-biased sources on vdd take only inner diffusions.
-set mirror_fw [expr {$mirror_w / $mirror_nf}]
-set fingers [expr {2 * $mirror_nf}]
-set mirror_stripes {d1 vdd d2 vdd d1 vdd d2 vdd d1}
-if {[llength $mirror_stripes] != $fingers + 1} { error "mirror stripes do not fit $fingers fingers" }
-lassign [matched_row mirror pfet_01v8 $mirror_fw $mirror_l $fingers $mirror_y] dummy_x row_end
+set mirror_fw    [expr {$mirror_w / $mirror_nf}]
+set mirror_plan  [row_plan {{XM1 g1 vdd d1} {XM2 g1 vdd d2}} $mirror_nf $row_dummies(mirror)]
+set mirror_count [llength $mirror_plan]
+device mirror pfet_01v8 w $mirror_fw l $mirror_l nf $mirror_count viagl 100 viagr 100
+lassign [half mirror] mirror_half_width mirror_half_height
+set mirror_y [expr {$cascode_y + $cell_half_height + 2 * 0.265 + 1.3 + $mirror_half_height}]
+place mirror 0 $mirror_y
 
-array set bar_y [list vdd [expr {$mirror_y - 2.5}] d1 $mirror_y d2 [expr {$mirror_y + 2.5}]]
-foreach net {vdd d1 d2} {
-    hbar m2 [expr {-$row_end}] $row_end $bar_y($net) 0.32
-    tap $net $bar_y($net)
+# The d1 bar runs on to the ring's via strips, which puts the well on d1
+set bars [levels $mirror_y $mirror_fw {vdd d2 d1}]
+set stripes [stripe_vias $mirror_plan 0 $mirror_l $bars]
+foreach net {vdd d2 d1} {
+    set points [concat [dict get $stripes $net] $trunk($net)]
+    if {$net eq "d1"} {
+        lappend points -$mirror_half_width $mirror_half_width
+        cut via1 -$mirror_half_width [dict get $bars d1]
+        cut via1 $mirror_half_width [dict get $bars d1]
+    }
+    net_bar $net [dict get $bars $net] $points
+    tap $net [dict get $bars $net]
 }
-set k 0
-foreach net $mirror_stripes {
-    cut via1 [stripe 0 $mirror_l $fingers $k] $bar_y($net)
-    incr k
-}
 
-set top [gate_y $mirror_y $mirror_fw pfet]
-hbar m1 [expr {[finger 0 $mirror_l $fingers 0] - $mirror_l / 2.0 + 0.02}] \
-        [expr {[finger 0 $mirror_l $fingers [expr {$fingers - 1}]] + $mirror_l / 2.0 - 0.02}] $top 0.23
-tap_low g1 $top
-
-tie_dummies $dummy_x $row_end $mirror_y $bar_y(d1) $mirror_fw $mirror_l pfet
+# One gate bar over every active finger, since both devices take g1
+set row [pad_y $mirror_y $mirror_fw pfet 1]
+set active [lsearch -all -not -index 0 $mirror_plan dummy]
+set reach [pad_half $mirror_l]
+hbar m1 [expr {[finger 0 $mirror_l $mirror_count [lindex $active 0]] - $reach}] \
+        [expr {[finger 0 $mirror_l $mirror_count [lindex $active end]] + $reach}] $row 0.23
+tap_low g1 $row
+tie_dummies $mirror_plan 0 $mirror_y $mirror_fw $mirror_l pfet $row_dummies(mirror) -1
 
 # ----------------------------------------------------------------------------
 # Bypass capacitors
@@ -405,7 +525,13 @@ proc capacitor {name w l origin} {
     return [list [expr {$centre - $w / 2.0 + 0.195}] $strip [expr {$y + $l / 2.0 + 0.14}]]
 }
 
-set route_gap 1.4
+# A column right of the rows, from the followers up
+set cap_left [expr {max($mirror_half_width + 0.265, $device_x(m3) + [lindex [half m3] 0], \
+                        $device_x(m8) + [lindex [half m8] 0]) + 1.5}]
+set c1_origin [list [expr {$cap_left + $c1_w / 2.0 + 0.73}] [expr {$substrate_bottom + $c1_l / 2.0}]]
+set c2_origin [list [expr {$cap_left + $c2_w / 2.0 + 0.73}] \
+                    [expr {[lindex $c1_origin 1] + $c1_l / 2.0 + $route_gap + 2.0 + $c2_l / 2.0}]]
+
 foreach {name w l origin top_net bottom_net} [list \
         c1 $c1_w $c1_l $c1_origin d1 g1 \
         c2 $c2_w $c2_l $c2_origin d4 g4] {
@@ -420,15 +546,57 @@ foreach {name w l origin top_net bottom_net} [list \
 }
 
 # ----------------------------------------------------------------------------
-# Trunks and labels
+# Cell boundary
 # ----------------------------------------------------------------------------
 
-foreach net {vdd d1 g1 d2 d4 g4 out} {
-    set low  [tcl::mathfunc::min {*}$taps($net)]
-    set high [tcl::mathfunc::max {*}$taps($net)]
-    vbar m3 $trunk($net) [expr {$low - 0.3}] [expr {$high + 0.3}] $trunk_width
-    tag $net m3 $trunk($net) [expr {($low + $high) / 2.0}]
+# Every shape keeps 0.5 um to the boundary, the n-wells and the deep n-well
+# their half spacings
+proc grow {bounds x1 y1 x2 y2 margin} {
+    lassign $bounds a b c d
+    return [list [expr {min($a, $x1 - $margin)}] [expr {min($b, $y1 - $margin)}] \
+                 [expr {max($c, $x2 + $margin)}] [expr {max($d, $y2 + $margin)}]]
 }
+
+select top cell
+set drawn [lmap value [box values] {expr {$value / 200.0}}]
+set bounds [grow $drawn {*}$drawn $edge]
+set bounds [grow $bounds $dnw_x1 $dnw_y1 $dnw_x2 $dnw_y2 $deep_nwell_edge]
+foreach name {m4 m5 mirror} {
+    lassign [half $name] half_width half_height
+    set x [expr {$name eq "mirror" ? 0 : $cell_x($name)}]
+    set y [expr {$name eq "mirror" ? $mirror_y : $cascode_y}]
+    set bounds [grow $bounds [expr {$x - $half_width - 0.265}] [expr {$y - $half_height - 0.265}] \
+                             [expr {$x + $half_width + 0.265}] [expr {$y + $half_height + 0.265}] $nwell_edge]
+}
+lassign $bounds cell_x1 cell_y1 cell_x2 cell_y2
+set cell_x1 [expr {floor($cell_x1 * 100) / 100.0}]
+set cell_y1 [expr {floor($cell_y1 * 100) / 100.0}]
+set cell_x2 [expr {ceil($cell_x2 * 100) / 100.0}]
+set cell_y2 [expr {ceil($cell_y2 * 100) / 100.0}]
+
+# ----------------------------------------------------------------------------
+# Trunks and ports
+# ----------------------------------------------------------------------------
+
+foreach net {vss nbs vdd d1 g1 d2 d4 g4 out} {
+    set low  [expr {[tcl::mathfunc::min {*}$taps($net)] - 0.3}]
+    set high [expr {[tcl::mathfunc::max {*}$taps($net)] + 0.3}]
+    if {$net in $top_ports} {
+        set high $cell_y2
+        tag $net m3 $trunk($net) [expr {$cell_y2 - 0.1}]
+    } else {
+        tag $net m3 $trunk($net) [expr {($low + $high) / 2.0}]
+    }
+    vbar m3 $trunk($net) $low $high $trunk_width
+}
+
+foreach net $bottom_ports {
+    lassign $port_start($net) x y layer
+    vbar $layer $x $cell_y1 $y 0.32
+    tag $net $layer $x [expr {$cell_y1 + 0.1}]
+}
+
+property FIXED_BBOX "[internal $cell_x1] [internal $cell_y1] [internal $cell_x2] [internal $cell_y2]"
 
 select top cell
 gds write ota.gds

@@ -3,24 +3,27 @@
 * ----------------------------------------------------------------------------
 
 * d1 and d4 are ports so that the level above can hang the well junctions of
-* ota_wells on them. Junction areas are those of the drawn fingers.
+* ota_wells on them. Junction areas are those of the drawn fingers, with the
+* dummies' diffusion counted to the device beside them.
 
 .subckt ota vdd vss inp inn out tail nbs d1 d4
 
 * Input pair
-* Body on the common source, since the pair sits in deep n-well. The A B B A
-* order puts the XM9 drains at the row ends.
-XM9  d4   inp  tail tail sky130_fd_pr__nfet_01v8_lvt w=7    l=8    nf=2  ad=2.03   as=1.015  pd=15.16   ps=7.58
-XM10 out  inn  tail tail sky130_fd_pr__nfet_01v8_lvt w=7    l=8    nf=2  ad=1.015  as=1.015  pd=7.58    ps=7.58
+* Body on the common source, since the pair sits in deep n-well. The
+* A A B B order leaves each drain one inner stripe.
+XM9  d4   inp  tail tail sky130_fd_pr__nfet_01v8_lvt w=7    l=8    nf=2  ad=1.015  as=2.5375 pd=7.58    ps=18.95
+XM10 out  inn  tail tail sky130_fd_pr__nfet_01v8_lvt w=7    l=8    nf=2  ad=1.015  as=2.5375 pd=7.58    ps=18.95
 
 * Mirror
 * Each diode pair sits in one n-well on its own diode node (d1, d4), which
 * forward-biases the sources by Vsd and lowers |Vth| where Vsd is largest.
-* Mirror sources take only inner diffusions to keep that junction small.
-XM1  d1   g1   vdd  d1   sky130_fd_pr__pfet_01v8    w=32   l=1    nf=4  ad=6.96   as=4.64   pd=49.74   ps=33.16
-XM2  d2   g1   vdd  d1   sky130_fd_pr__pfet_01v8    w=32   l=1    nf=4  ad=4.64   as=4.64   pd=33.16   ps=33.16
-XM4  d4   g4   d1   d4   sky130_fd_pr__pfet_01v8    w=8    l=0.18 nf=2  ad=2.32   as=2.32   pd=17.16   ps=17.16
-XM5  out  g4   d2   d4   sky130_fd_pr__pfet_01v8    w=8    l=0.18 nf=2  ad=2.32   as=2.32   pd=17.16   ps=17.16
+* With four fingers each, the mirror row that treats XM1 and XM2 alike ends
+* on vdd, so its dummies sit on vdd and add to that junction. The cascode
+* rows end on their drains.
+XM1  d1   g1   vdd  d1   sky130_fd_pr__pfet_01v8    w=32   l=1    nf=4  ad=4.64   as=10.44  pd=33.16   ps=74.61
+XM2  d2   g1   vdd  d1   sky130_fd_pr__pfet_01v8    w=32   l=1    nf=4  ad=4.64   as=10.44  pd=33.16   ps=74.61
+XM4  d4   g4   d1   d4   sky130_fd_pr__pfet_01v8    w=8    l=0.18 nf=2  ad=2.36   as=1.2    pd=17.18   ps=8.6
+XM5  out  g4   d2   d4   sky130_fd_pr__pfet_01v8    w=8    l=0.18 nf=2  ad=2.36   as=1.2    pd=17.18   ps=8.6
 
 * Level shifters
 * Follower bulks stay on vss, because their body effect sets the shift.
