@@ -253,14 +253,6 @@ proc tie_dummies {plan x y width length type dummies sides} {
     }
 }
 
-# Metal1 from a row's outer stripes to the via strips of its guard ring
-proc tie_ring {x y length count ring_half sides} {
-    foreach side $sides {
-        set outer [stripe $x $length $count [expr {$side > 0 ? $count : 0}]]
-        hbar m1 $outer [expr {$x + $side * $ring_half}] $y 0.3
-    }
-}
-
 # ----------------------------------------------------------------------------
 # Input pair in deep n-well
 # ----------------------------------------------------------------------------
@@ -273,9 +265,13 @@ place pair 0 $pair_y
 lassign [half pair] pair_half_width pair_half_height
 
 # tail lowest, so that its port leaves downwards past no other bar
+# The tail bar runs on to the ring's via strips, which puts the p-well on tail
 set bars [levels $pair_y $pair_fw {tail d4 out}]
 set stripes [stripe_vias $pair_plan 0 $pair_l $bars]
-net_bar tail [dict get $bars tail] [dict get $stripes tail]
+foreach x [list -$pair_half_width $pair_half_width] {
+    cut via1 $x [dict get $bars tail]
+}
+net_bar tail [dict get $bars tail] [concat [dict get $stripes tail] -$pair_half_width $pair_half_width]
 net_bar d4   [dict get $bars d4]   [concat [dict get $stripes d4] $trunk(d4)]
 net_bar out  [dict get $bars out]  [concat [dict get $stripes out] $trunk(out)]
 tap d4  [dict get $bars d4]
@@ -289,9 +285,6 @@ foreach {owner net} {XM9 inp XM10 inn} {
     set port_start($net) [list $x $y m2]
 }
 tie_dummies $pair_plan 0 $pair_y $pair_fw $pair_l nfet $row_dummies(pair) 1
-
-# The p-well ring sits on tail through the outer dummy stripes
-tie_ring 0 $pair_y $pair_l $pair_count $pair_half_width {-1 1}
 
 # Deep n-well, its ring strapped to vdd in metal1 all round
 set dnw_x1 [expr {-$pair_half_width - $well_margin}]
@@ -438,16 +431,22 @@ set cell_x(m5) $cell_half_width
 place m4 $cell_x(m4) $cascode_y
 place m5 $cell_x(m5) $cascode_y
 
+# The d4 bar runs on to the via strip of XM4's ring, which puts the well on d4
 set bars [levels $cascode_y $cascode_fw {d1 d4 d2 out}]
+set well_tie [expr {$cell_x(m4) - $cell_half_width}]
+cut via1 $well_tie [dict get $bars d4]
 foreach {name plan row nets} [list m4 $m4_plan cascode4 {d1 d4} m5 $m5_plan cascode5 {d2 out}] {
     set stripes [stripe_vias $plan $cell_x($name) $cascode_l $bars]
     foreach net $nets {
-        net_bar $net [dict get $bars $net] [concat [dict get $stripes $net] $trunk($net)]
+        set points [concat [dict get $stripes $net] $trunk($net)]
+        if {$net eq "d4"} {
+            lappend points $well_tie
+        }
+        net_bar $net [dict get $bars $net] $points
         tap $net [dict get $bars $net]
     }
     tie_dummies $plan $cell_x($name) $cascode_y $cascode_fw $cascode_l pfet $row_dummies($row) {-1 1}
 }
-tie_ring $cell_x(m4) $cascode_y $cascode_l $cascode_count $cell_half_width -1
 
 # Each gate contact of a short gate alone is under the metal1 minimum area,
 # so each is widened and taken to g4 in metal2 along its contact row.
