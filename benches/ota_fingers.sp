@@ -4,7 +4,8 @@
 * This netlist is generated from spice/ota.sp and layout/finger_plan.tcl.
 * Rerun the generator instead of editing it. Every drawn finger is one
 * instance with its distances to the diffusion edges (sa, sb) and its
-* share of each stripe. Dummies sit on the net of their stripes.
+* share of each stripe. Dummies have their stripes on the net of the
+* stripe they share with the row and their gates on the well.
 
 .subckt ota_fingers vdd vss inp inn out tail nbs d1 d4
 
@@ -17,8 +18,8 @@ XM10_4       xm10_drain inn   tail  tail  sky130_fd_pr__nfet_01v8_lvt  w=3.5   l
 XDPAIR_5     tail       tail  tail  tail  sky130_fd_pr__nfet_01v8_lvt  w=3.5   l=8    nf=1 ad=0.5075  as=1.015   pd=3.79    ps=7.58    sa=41.74   sb=0.29
 
 * XM1 and XM2, 12 fingers
-XDMIRROR_0   vdd        vdd   vdd   d1    sky130_fd_pr__pfet_01v8      w=8     l=1    nf=1 ad=2.32    as=1.16    pd=16.58   ps=8.29    sa=0.29    sb=14.48
-XDMIRROR_1   vdd        vdd   vdd   d1    sky130_fd_pr__pfet_01v8      w=8     l=1    nf=1 ad=1.16    as=1.16    pd=8.29    ps=8.29    sa=1.58    sb=13.19
+XDMIRROR_0   vdd        d1    vdd   d1    sky130_fd_pr__pfet_01v8      w=8     l=1    nf=1 ad=2.32    as=1.16    pd=16.58   ps=8.29    sa=0.29    sb=14.48
+XDMIRROR_1   vdd        d1    vdd   d1    sky130_fd_pr__pfet_01v8      w=8     l=1    nf=1 ad=1.16    as=1.16    pd=8.29    ps=8.29    sa=1.58    sb=13.19
 XM1_2        xm1_drain  g1    vdd   d1    sky130_fd_pr__pfet_01v8      w=8     l=1    nf=1 ad=1.16    as=1.16    pd=8.29    ps=8.29    sa=2.87    sb=11.9
 XM1_3        xm1_drain  g1    vdd   d1    sky130_fd_pr__pfet_01v8      w=8     l=1    nf=1 ad=1.16    as=1.16    pd=8.29    ps=8.29    sa=4.16    sb=10.61
 XM2_4        xm2_drain  g1    vdd   d1    sky130_fd_pr__pfet_01v8      w=8     l=1    nf=1 ad=1.16    as=1.16    pd=8.29    ps=8.29    sa=5.45    sb=9.32
@@ -27,8 +28,8 @@ XM1_6        xm1_drain  g1    vdd   d1    sky130_fd_pr__pfet_01v8      w=8     l
 XM1_7        xm1_drain  g1    vdd   d1    sky130_fd_pr__pfet_01v8      w=8     l=1    nf=1 ad=1.16    as=1.16    pd=8.29    ps=8.29    sa=9.32    sb=5.45
 XM2_8        xm2_drain  g1    vdd   d1    sky130_fd_pr__pfet_01v8      w=8     l=1    nf=1 ad=1.16    as=1.16    pd=8.29    ps=8.29    sa=10.61   sb=4.16
 XM2_9        xm2_drain  g1    vdd   d1    sky130_fd_pr__pfet_01v8      w=8     l=1    nf=1 ad=1.16    as=1.16    pd=8.29    ps=8.29    sa=11.9    sb=2.87
-XDMIRROR_10  vdd        vdd   vdd   d1    sky130_fd_pr__pfet_01v8      w=8     l=1    nf=1 ad=1.16    as=1.16    pd=8.29    ps=8.29    sa=13.19   sb=1.58
-XDMIRROR_11  vdd        vdd   vdd   d1    sky130_fd_pr__pfet_01v8      w=8     l=1    nf=1 ad=1.16    as=2.32    pd=8.29    ps=16.58   sa=14.48   sb=0.29
+XDMIRROR_10  vdd        d1    vdd   d1    sky130_fd_pr__pfet_01v8      w=8     l=1    nf=1 ad=1.16    as=1.16    pd=8.29    ps=8.29    sa=13.19   sb=1.58
+XDMIRROR_11  vdd        d1    vdd   d1    sky130_fd_pr__pfet_01v8      w=8     l=1    nf=1 ad=1.16    as=2.32    pd=8.29    ps=16.58   sa=14.48   sb=0.29
 
 * XM4, 2 fingers
 XM4_0        xm4_drain  g4    d1    d4    sky130_fd_pr__pfet_01v8      w=4     l=0.18 nf=1 ad=1.18    as=0.6     pd=8.59    ps=4.3     sa=0.295   sb=0.775

@@ -86,7 +86,7 @@ foreach row {pair mirror cascode4 cascode5 m3 m6 m7 m8} {
         set row_bulk  $bulk
         set row_model $model
     }
-    set plan  [row_plan $members $fingers $row_dummies($row)]
+    set plan  [row_plan $members $fingers $row_dummies($row) $row_bulk]
     set count [llength $plan]
     lappend lines "* [join $row_devices($row) { and }], $count fingers"
 
@@ -100,6 +100,7 @@ foreach row {pair mirror cascode4 cascode5 m3 m6 m7 m8} {
             set name  "XD[string toupper $row]_$index"
             set drain $left
             set src   $right
+            set gate  $row_bulk
             lassign [list $left_area $left_perimeter $right_area $right_perimeter] ad pd as ps
         } else {
             set name  "${owner}_$index"
@@ -140,7 +141,8 @@ set head [list $rule "* ota_fingers.sp  Drawn ota fingers, written by ota_finger
 lappend head "* This netlist is generated from spice/ota.sp and layout/finger_plan.tcl."
 lappend head "* Rerun the generator instead of editing it. Every drawn finger is one"
 lappend head "* instance with its distances to the diffusion edges (sa, sb) and its"
-lappend head "* share of each stripe. Dummies sit on the net of their stripes."
+lappend head "* share of each stripe. Dummies have their stripes on the net of the"
+lappend head "* stripe they share with the row and their gates on the well."
 lappend head ""
 lappend head ".subckt ota_fingers [join $ports { }]"
 lappend head ""

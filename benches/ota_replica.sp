@@ -8,8 +8,8 @@
 
 XM9   d4    inp   tail  tail  sky130_fd_pr__nfet_01v8_lvt  w=7    l=8    nf=2  ad=1.015  as=2.5375 pd=7.58    ps=18.95
 XM10  out   inn   tail  tail  sky130_fd_pr__nfet_01v8_lvt  w=7    l=8    nf=2  ad=1.015  as=2.5375 pd=7.58    ps=18.95
-XM1   d1    g1    vdd   d1    sky130_fd_pr__pfet_01v8      w=32   l=1    nf=4  ad=4.64   as=10.44  pd=33.16   ps=74.61
-XM2   d2    g1    vdd   d1    sky130_fd_pr__pfet_01v8      w=32   l=1    nf=4  ad=4.64   as=10.44  pd=33.16   ps=74.61
+XM1   d1    g1    vdd   d1    sky130_fd_pr__pfet_01v8      w=32   l=1    nf=4  ad=4.64   as=4.64   pd=33.16   ps=33.16
+XM2   d2    g1    vdd   d1    sky130_fd_pr__pfet_01v8      w=32   l=1    nf=4  ad=4.64   as=4.64   pd=33.16   ps=33.16
 XM4   d4    g4    d1    d4    sky130_fd_pr__pfet_01v8      w=8    l=0.18 nf=2  ad=2.36   as=1.2    pd=17.18   ps=8.6
 XM5   out   g4    d2    d4    sky130_fd_pr__pfet_01v8      w=8    l=0.18 nf=2  ad=2.36   as=1.2    pd=17.18   ps=8.6
 XM3   vdd   d1    g1    vss   sky130_fd_pr__nfet_01v8      w=4.2  l=8    nf=1  ad=1.218  as=1.218  pd=8.98    ps=8.98
@@ -28,8 +28,8 @@ XM8   g4    nbs   vss   vss   sky130_fd_pr__nfet_01v8      w=0.5  l=8    nf=1  a
 
 XM9   d4    inp   tail  tail  sky130_fd_pr__nfet_01v8_lvt  w=3.5    l=8     nf=1  ad=0.5075  as=1.2688  pd=3.79     ps=9.475
 XM10  out   inn   tail  tail  sky130_fd_pr__nfet_01v8_lvt  w=3.5    l=8     nf=1  ad=0.5075  as=1.2688  pd=3.79     ps=9.475
-XM1   d1    g1    vdd   d1    sky130_fd_pr__pfet_01v8      w=8      l=1     nf=1  ad=1.16    as=2.61    pd=8.29     ps=18.6525
-XM2   d2    g1    vdd   d1    sky130_fd_pr__pfet_01v8      w=8      l=1     nf=1  ad=1.16    as=2.61    pd=8.29     ps=18.6525
+XM1   d1    g1    vdd   d1    sky130_fd_pr__pfet_01v8      w=8      l=1     nf=1  ad=1.16    as=1.16    pd=8.29     ps=8.29
+XM2   d2    g1    vdd   d1    sky130_fd_pr__pfet_01v8      w=8      l=1     nf=1  ad=1.16    as=1.16    pd=8.29     ps=8.29
 XM4   d4    g4    d1    d4    sky130_fd_pr__pfet_01v8      w=4      l=0.18  nf=1  ad=1.18    as=0.6     pd=8.59     ps=4.3
 XM5   out   g4    d2    d4    sky130_fd_pr__pfet_01v8      w=4      l=0.18  nf=1  ad=1.18    as=0.6     pd=8.59     ps=4.3
 XM3   vdd   d1    g1    vss   sky130_fd_pr__nfet_01v8      w=4.2    l=8     nf=1  ad=1.218   as=1.218   pd=8.98     ps=8.98

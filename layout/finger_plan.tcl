@@ -83,8 +83,12 @@ proc inner_width {length fingers} {
 # ----------------------------------------------------------------------------
 # Finger order
 # ----------------------------------------------------------------------------
-# A finger is {owner gate left right}, with owner "dummy" for a dummy, whose
-# gate and stripes sit on the net of the stripe it shares with the row.
+# A finger is {owner gate left right}, with owner "dummy" for a dummy. A
+# dummy's stripes sit on the net of the stripe it shares with the row, and
+# its gate on the well, because a gate on any other net makes the dummy a
+# gate-oxide capacitor to the well. Four mirror dummies with their gates on
+# vdd put about 0.27 pF on d1 and raised the filter's Q from 0.716 to 0.749
+# at tt.
 #
 # A pair on a shared source mirrors about the row centre with its devices
 # exchanged, so both devices see the same distances to the diffusion edges.
@@ -109,7 +113,7 @@ proc pair_order {fingers} {
 
 # Devices are {name gate source drain}. A single device ends on its drains
 # when it has an even finger count, so its source takes inner stripes only.
-proc row_plan {devices fingers dummies} {
+proc row_plan {devices fingers dummies well} {
     if {[llength $devices] == 2} {
         lassign $devices a b
         set owners [pair_order $fingers]
@@ -137,8 +141,8 @@ proc row_plan {devices fingers dummies} {
 
     set first [lindex $plan 0 2]
     set last  [lindex $plan end 3]
-    set plan [concat [lrepeat $dummies [list dummy $first $first $first]] \
-                     $plan [lrepeat $dummies [list dummy $last $last $last]]]
+    set plan [concat [lrepeat $dummies [list dummy $well $first $first]] \
+                     $plan [lrepeat $dummies [list dummy $well $last $last]]]
     return $plan
 }
 

@@ -222,10 +222,11 @@ proc gate_bar {plan x y width length type owner side} {
     return [list [expr {($first + $last) / 2.0}] $row]
 }
 
-# Joins the dummies at each end, their gate contacts and the stripe that
-# they share with the row, in metal1 on the given sides. Next to the row
-# the join keeps to the stripe ends, clear of the first gate contact.
-proc tie_dummies {plan x y width length type dummies sides} {
+# Joins the dummies at each end and the stripe that they share with the
+# row in metal1 over the stripe ends, on the given sides. Gates on the same
+# net join them there too, clear of the row's first gate contact. Gates on
+# the well take a bar along their contact row out to the ring's via strip.
+proc tie_dummies {plan x y width length type dummies sides ring_half} {
     set count [llength $plan]
     set reach [pad_half $length]
     if {$dummies == 0} {
@@ -234,7 +235,8 @@ proc tie_dummies {plan x y width length type dummies sides} {
     foreach side $sides {
         set inner [expr {$y + $side * ($width / 2.0 - 0.3)}]
         set end   [expr {$y + $side * $width / 2.0}]
-        set outer [expr {[pad_y $y $width $type $side] + $side * 0.115}]
+        set row   [pad_y $y $width $type $side]
+        set outer [expr {$row + $side * 0.115}]
         foreach {outer_stripe shared_stripe toward} [list 0 $dummies 1 $count [expr {$count - $dummies}] -1] {
             set from [expr {[stripe $x $length $count $outer_stripe] - $toward * 0.115}]
             set to   [expr {[stripe $x $length $count $shared_stripe] + $toward * 0.115}]
@@ -246,8 +248,14 @@ proc tie_dummies {plan x y width length type dummies sides} {
                     set last [expr {[finger $x $length $count $k] + $toward * $reach}]
                 }
             }
-            if {$last ne ""} {
+            if {$last eq ""} {
+                continue
+            }
+            lassign [lindex $plan [expr {$toward > 0 ? 0 : $count - 1}]] owner gate net
+            if {$gate eq $net} {
                 fill m1 $from $end $last $outer
+            } else {
+                hbar m1 [expr {$x - $toward * ($ring_half + 0.115)}] $last $row 0.23
             }
         }
     }
@@ -258,7 +266,7 @@ proc tie_dummies {plan x y width length type dummies sides} {
 # ----------------------------------------------------------------------------
 
 set pair_fw    [expr {$pair_w / $pair_nf}]
-set pair_plan  [row_plan {{XM9 inp tail d4} {XM10 inn tail out}} $pair_nf $row_dummies(pair)]
+set pair_plan  [row_plan {{XM9 inp tail d4} {XM10 inn tail out}} $pair_nf $row_dummies(pair) tail]
 set pair_count [llength $pair_plan]
 device pair nfet_01v8_lvt w $pair_fw l $pair_l nf $pair_count viagl 100 viagr 100
 place pair 0 $pair_y
@@ -284,7 +292,7 @@ foreach {owner net} {XM9 inp XM10 inn} {
     cut via1 $x $y
     set port_start($net) [list $x $y m2]
 }
-tie_dummies $pair_plan 0 $pair_y $pair_fw $pair_l nfet $row_dummies(pair) 1
+tie_dummies $pair_plan 0 $pair_y $pair_fw $pair_l nfet $row_dummies(pair) 1 $pair_half_width
 
 # Deep n-well, its ring strapped to vdd in metal1 all round
 set dnw_x1 [expr {-$pair_half_width - $well_margin}]
@@ -318,10 +326,10 @@ tap_low vdd $ring_y2
 # Followers and sinks on the substrate
 # ----------------------------------------------------------------------------
 
-set m8_plan [row_plan {{XM8 nbs vss g4}} 1 $row_dummies(m8)]
-set m7_plan [row_plan {{XM7 nbs vss g1}} 1 $row_dummies(m7)]
-set m6_plan [row_plan {{XM6 d4 g4 vdd}} $m6_nf $row_dummies(m6)]
-set m3_plan [row_plan {{XM3 d1 g1 vdd}} 1 $row_dummies(m3)]
+set m8_plan [row_plan {{XM8 nbs vss g4}} 1 $row_dummies(m8) vss]
+set m7_plan [row_plan {{XM7 nbs vss g1}} 1 $row_dummies(m7) vss]
+set m6_plan [row_plan {{XM6 d4 g4 vdd}} $m6_nf $row_dummies(m6) vss]
+set m3_plan [row_plan {{XM3 d1 g1 vdd}} 1 $row_dummies(m3) vss]
 set m6_fw [expr {$m6_w / $m6_nf}]
 
 device m8 nfet_01v8 w $sink_w l $sink_l nf 1 viagl 100
@@ -419,8 +427,8 @@ tap_low vss [expr {$substrate_top - 0.3}]
 # distances to their diffusion edges. The coincident guard rings make one
 # n-well.
 set cascode_fw [expr {$cascode_w / $cascode_nf}]
-set m4_plan [row_plan {{XM4 g4 d1 d4}} $cascode_nf $row_dummies(cascode4)]
-set m5_plan [row_plan {{XM5 g4 d2 out}} $cascode_nf $row_dummies(cascode5)]
+set m4_plan [row_plan {{XM4 g4 d1 d4}} $cascode_nf $row_dummies(cascode4) d4]
+set m5_plan [row_plan {{XM5 g4 d2 out}} $cascode_nf $row_dummies(cascode5) d4]
 set cascode_count [llength $m4_plan]
 device m4 pfet_01v8 w $cascode_fw l $cascode_l nf $cascode_count viagl 100
 device m5 pfet_01v8 w $cascode_fw l $cascode_l nf $cascode_count
@@ -445,7 +453,7 @@ foreach {name plan row nets} [list m4 $m4_plan cascode4 {d1 d4} m5 $m5_plan casc
         net_bar $net [dict get $bars $net] $points
         tap $net [dict get $bars $net]
     }
-    tie_dummies $plan $cell_x($name) $cascode_y $cascode_fw $cascode_l pfet $row_dummies($row) {-1 1}
+    tie_dummies $plan $cell_x($name) $cascode_y $cascode_fw $cascode_l pfet $row_dummies($row) {-1 1} $cell_half_width
 }
 
 # Each gate contact of a short gate alone is under the metal1 minimum area,
@@ -473,7 +481,7 @@ foreach side {-1 1} {
 # ----------------------------------------------------------------------------
 
 set mirror_fw    [expr {$mirror_w / $mirror_nf}]
-set mirror_plan  [row_plan {{XM1 g1 vdd d1} {XM2 g1 vdd d2}} $mirror_nf $row_dummies(mirror)]
+set mirror_plan  [row_plan {{XM1 g1 vdd d1} {XM2 g1 vdd d2}} $mirror_nf $row_dummies(mirror) d1]
 set mirror_count [llength $mirror_plan]
 device mirror pfet_01v8 w $mirror_fw l $mirror_l nf $mirror_count viagl 100 viagr 100
 lassign [half mirror] mirror_half_width mirror_half_height
@@ -501,7 +509,7 @@ set reach [pad_half $mirror_l]
 hbar m1 [expr {[finger 0 $mirror_l $mirror_count [lindex $active 0]] - $reach}] \
         [expr {[finger 0 $mirror_l $mirror_count [lindex $active end]] + $reach}] $row 0.23
 tap_low g1 $row
-tie_dummies $mirror_plan 0 $mirror_y $mirror_fw $mirror_l pfet $row_dummies(mirror) -1
+tie_dummies $mirror_plan 0 $mirror_y $mirror_fw $mirror_l pfet $row_dummies(mirror) -1 $mirror_half_width
 
 # ----------------------------------------------------------------------------
 # Bypass capacitors

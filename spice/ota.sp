@@ -3,8 +3,8 @@
 * ----------------------------------------------------------------------------
 
 * d1 and d4 are ports so that the level above can hang the well junctions of
-* ota_wells on them. Junction areas are those of the drawn fingers, with the
-* dummies' diffusion counted to the device beside them.
+* ota_wells on them. Junction areas are those of the drawn fingers. The
+* pair's dummies, which LVS drops, count to the device beside them.
 
 .subckt ota vdd vss inp inn out tail nbs d1 d4
 
@@ -18,10 +18,12 @@ XM10 out  inn  tail tail sky130_fd_pr__nfet_01v8_lvt w=7    l=8    nf=2  ad=1.01
 * Each diode pair sits in one n-well on its own diode node (d1, d4), which
 * forward-biases the sources by Vsd and lowers |Vth| where Vsd is largest.
 * With four fingers each, the mirror row that treats XM1 and XM2 alike ends
-* on vdd, so its dummies sit on vdd and add to that junction. The cascode
-* rows end on their drains.
-XM1  d1   g1   vdd  d1   sky130_fd_pr__pfet_01v8    w=32   l=1    nf=4  ad=4.64   as=10.44  pd=33.16   ps=74.61
-XM2  d2   g1   vdd  d1   sky130_fd_pr__pfet_01v8    w=32   l=1    nf=4  ad=4.64   as=10.44  pd=33.16   ps=74.61
+* on vdd, so its dummies XD1 (two at each end) have their stripes on vdd.
+* Their gates sit on the well, which keeps them off and keeps their gate
+* oxide off d1. The cascode rows end on their drains.
+XM1  d1   g1   vdd  d1   sky130_fd_pr__pfet_01v8    w=32   l=1    nf=4  ad=4.64   as=4.64   pd=33.16   ps=33.16
+XM2  d2   g1   vdd  d1   sky130_fd_pr__pfet_01v8    w=32   l=1    nf=4  ad=4.64   as=4.64   pd=33.16   ps=33.16
+XD1  vdd  d1   vdd  d1   sky130_fd_pr__pfet_01v8    w=32   l=1    nf=4  ad=5.8    as=5.8    pd=41.45   ps=41.45
 XM4  d4   g4   d1   d4   sky130_fd_pr__pfet_01v8    w=8    l=0.18 nf=2  ad=2.36   as=1.2    pd=17.18   ps=8.6
 XM5  out  g4   d2   d4   sky130_fd_pr__pfet_01v8    w=8    l=0.18 nf=2  ad=2.36   as=1.2    pd=17.18   ps=8.6
 
