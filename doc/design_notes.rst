@@ -42,49 +42,73 @@ vcm                            0.85 V               window of section 4
 Output buffer sink             14 uA                56 units
 =============================  ===================  ==============================
 
-The drawn finger plan below sets the junction areas of every device, which
-the schematic takes from the extracted fingers. Dummies at the row ends have
-their diffusion on the well net.
+The drawn finger plan below, kept in ``layout/finger_plan.tcl``, sets the
+order of the fingers and the junction areas of every device. Each matched
+pair mirrors about the centre of its row with its two devices exchanged, so
+both devices have the same distances from their gates to the diffusion
+edges (BSIM4 sa and sb, which Magic does not extract). Dummies stand in the
+row's own diffusion, with their stripes on the net of the row's end stripe
+and their gates on the well. XM4 and XM5 share no net, so each has a row of
+its own and the two rows are drawn alike. In the table, A is the first
+device of a pair, B the second and D a dummy.
 
-=========  ===============  ===========  ===  ==================================
-Device     Model            W/L (um)     nf   Order and strips
-=========  ===============  ===========  ===  ==================================
-XM9, XM10  nfet_01v8_lvt    7/8          2    A B B A, XM9 drains at the row ends
-XM1, XM2   pfet_01v8        32/1         4    A B B A A B B A, sources inner only
-XM4, XM5   pfet_01v8        8/0.18       2    A B B A
+=========  ===============  ===========  ===  ============================================
+Device     Model            W/L (um)     nf   Order and stripes
+=========  ===============  ===========  ===  ============================================
+XM9, XM10  nfet_01v8_lvt    7/8          2    D A A B B D, tail at the row ends
+XM1, XM2   pfet_01v8        32/1         4    D D A A B B A A B B D D, vdd at the row ends
+XD1        pfet_01v8        32/1         4    the mirror's dummies, gates on d1
+XM4        pfet_01v8        8/0.18       2    A A, a row of its own, d4 at the ends
+XM5        pfet_01v8        8/0.18       2    B B, a row of its own, out at the ends
 XM3        nfet_01v8        4.2/8        1
-XM6        nfet_01v8        100/0.15     10   vdd on the even strips
+XM6        nfet_01v8        100/0.15     10   vdd on the even stripes
 XM7, XM8   nfet_01v8        0.5/8        1
-=========  ===============  ===========  ===  ==================================
+=========  ===============  ===========  ===  ============================================
+
+With four fingers a device, a mirror row that treats XM1 and XM2 alike must
+end on the shared source, so vdd holds 20.9 um^2 of diffusion in the d1
+well against 9.3 um^2 in the previous row order, all of it forward-biased
+by Vsd1. The drains take 4.64 um^2 each, and each pair drain and each
+cascode source a single inner stripe. ``benches/ota_fingers.sp`` lists every
+drawn finger with its sa, sb and stripe shares for the mirror_stress row.
 
 1.1 Junctions beside the transconductor
 ---------------------------------------
 
-Magic extracts the wells only as a linear area capacitance, and the drawn
-cell cannot hold a device that its layout does not draw, so the junctions
-below sit in ``spice/ota_wells.sp``, one instance beside every ota. The ota
-has d1 and d4 as ports for that reason. Areas and perimeters are those of
-the drawn wells (``make wells``). The n-well diodes use the kit's parasitic
-pd2nw cell, whose parameters are those of the n-well to substrate junction.
-The kit's diode cells carry a series resistance of 900e-12 ohm divided by
-the area in um^2, which is harmless with the anode on vss but gives a false
-operating point with the anode on a signal node (section 13). The two p-well
-to deep n-well junctions are therefore held as their capacitance at the
-reverse bias of normal operation.
+Magic extracts the area part of each well as a fixed capacitance of
+120 aF/um^2. The rest of each junction sits in ``spice/ota_wells.sp``, one
+instance beside every ota, and the ota has d1 and d4 as ports for that
+reason. Areas and perimeters are those of the drawn wells (``make wells``).
+The n-well diodes use the kit's parasitic pd2nw cell, whose parameters are
+those of the n-well to substrate junction, with the perimeter only. The
+kit's diode cells carry a series resistance of 900e-12 ohm divided by the
+area in um^2, so the diodes take a token area of 0.001 um^2, since ngspice
+leaves a junction of zero area open. The same resistance gives a false
+operating point with the anode on a signal node (section 13), so the p-well
+to deep n-well junctions are held as their capacitance at the reverse bias
+of normal operation.
 
-===============================  ================  ====================  =======================
-Element                          Nodes             Geometry              Capacitance
-===============================  ================  ====================  =======================
-d1 well to substrate (XDW1)      vss to d1         171.7 um^2, 54.1 um   47 fF at 0 V
-d4 well to substrate (XDW4)      vss to d4         63.1 um^2, 32.8 um    25 fF at 0 V
-Pair p-well to deep n-well       tail to vdd       313.2 um^2, 119.4 um  114 fF, fixed (1.3 V)
-Buffer p-well to deep n-well     out to vdd        64 um^2, 32 um        27 fF, fixed (1.05 V)
-===============================  ================  ====================  =======================
+The junctions and the part of each that the extraction holds are given in
+the following table.
 
-The capacitances are hand values from the kit's junction parameters. Note
-that an extracted run counts the area part of each n-well twice, once in
-Magic's well capacitance (120 aF/um^2) and once in the diode, about 21 fF on
-d1 and 8 fF on d4. The error is on the side of more excess phase.
+===============================  ===========  ====================  ===============  ==================================
+Element                          Nodes        Geometry              Extracted        Beside the ota
+===============================  ===========  ====================  ===============  ==================================
+d1 well to substrate (XDW1)      vss to d1    174.8 um^2, 54.7 um   20.97 fF         sidewall diode, 31.8 fF at 0 V
+d4 well to substrate (XDW4)      vss to d4    29.3 um^2, 21.8 um    3.51 fF          sidewall diode, 12.7 fF at 0 V
+Pair p-well to deep n-well       tail to vdd  299.9 um^2, 114.9 um  35.99 fF         73.4 fF, fixed
+Buffer p-well to deep n-well     out to vdd   64 um^2, 32 um        not drawn        27 fF, fixed (1.05 V), out_buffer
+===============================  ===========  ====================  ===============  ==================================
+
+The extracted column is read from the well nodes of
+``signoff extract signoff/ota.toml ota``. The other capacitances are hand
+values from the kit's junction parameters at tt. The pair's junction is
+109.4 fF at 1.3 V in all. Magic's 120 aF/um^2 is more than the kit's n-well
+area junction at any bias (90 aF/um^2 at 0 V and 54 aF/um^2 at 1.1 V), so at
+their bias an extracted run carries about 11 fF more on d1 and 2 fF more on
+d4 than the kit's junctions, without their voltage dependence. A schematic run
+(``--schematic``) holds none of the extracted parts, so it lacks 21.0 fF on
+d1, 3.5 fF on d4 and 36.0 fF from tail to vdd, besides all wiring.
 
 2. Runs
 =======
