@@ -78,13 +78,13 @@ set lines {}
 foreach row {pair mirror cascode4 cascode5 m3 m6 m7 m8} {
     set members {}
     foreach name $row_devices($row) {
-        dict with device($name) {}
-        lappend members [list $name $gate $source $drain]
-        set fingers $nf
-        set length  $l
-        set width   [expr {double($w) / $nf}]
-        set row_bulk  $bulk
-        set row_model $model
+        set values $device($name)
+        lappend members [list $name {*}[lmap key {gate source drain} {dict get $values $key}]]
+        set fingers   [dict get $values nf]
+        set length    [dict get $values l]
+        set width     [expr {double([dict get $values w]) / $fingers}]
+        set row_bulk  [dict get $values bulk]
+        set row_model [dict get $values model]
     }
     set plan  [row_plan $members $fingers $row_dummies($row) $row_bulk]
     set count [llength $plan]
@@ -100,7 +100,6 @@ foreach row {pair mirror cascode4 cascode5 m3 m6 m7 m8} {
             set name  "XD[string toupper $row]_$index"
             set drain $left
             set src   $right
-            set gate  $row_bulk
             lassign [list $left_area $left_perimeter $right_area $right_perimeter] ad pd as ps
         } else {
             set name  "${owner}_$index"

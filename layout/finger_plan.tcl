@@ -31,9 +31,9 @@ array set row_devices {
 # same distances. Dummies in XM5's row would sit on out inside the d4 well,
 # which is forward-biased when the supply is low. Magic lists all but one
 # of such dummies' sources with zero area, which BSIM4 replaces by its
-# default saturation current, so the extracted ota then leaks about 0.3 uA
-# from out into d4 at 1.2 V (sf_cold) and the headroom bench fails its
-# replica check.
+# default saturation current. The extracted ota then leaks about 1 uA from
+# out into d4 at sf_cold, 0 C, code 31 and 1.2 V, where the drawn areas
+# leak about 10 nA, and the headroom bench fails its replica check.
 array set row_dummies {
     pair      1
     mirror    2
@@ -87,8 +87,8 @@ proc inner_width {length fingers} {
 # dummy's stripes sit on the net of the stripe it shares with the row, and
 # its gate on the well, because a gate on any other net makes the dummy a
 # gate-oxide capacitor to the well. Four mirror dummies with their gates on
-# vdd put about 0.27 pF on d1 and raised the filter's Q from 0.716 to 0.749
-# at tt.
+# vdd put 32 um^2 of gate oxide on d1 and raised the filter's Q at tt from
+# 0.716 to 0.743.
 #
 # A pair on a shared source mirrors about the row centre with its devices
 # exchanged, so both devices see the same distances to the diffusion edges.

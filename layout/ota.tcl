@@ -272,8 +272,8 @@ device pair nfet_01v8_lvt w $pair_fw l $pair_l nf $pair_count viagl 100 viagr 10
 place pair 0 $pair_y
 lassign [half pair] pair_half_width pair_half_height
 
-# tail lowest, so that its port leaves downwards past no other bar
-# The tail bar runs on to the ring's via strips, which puts the p-well on tail
+# The tail bar lies lowest, so that its port leaves downwards past no other
+# bar, and runs on to the ring's via strips, which puts the p-well on tail.
 set bars [levels $pair_y $pair_fw {tail d4 out}]
 set stripes [stripe_vias $pair_plan 0 $pair_l $bars]
 foreach x [list -$pair_half_width $pair_half_width] {
