@@ -36,7 +36,8 @@ ota         nfet_01v8_lvt differential pair (7/8 um, deep n-well,  transconducto
 bias_gen    reference diode of 40 units and a series-parallel      unit current Iu = iref/40 and the
             pfet current divider (1/31 of a 1 uA feed)             31 nA follower-sink bias
 trim_dac    binary-weighted current DAC, 10 fixed units and        tail current Iu (10 + code) of
-            1, 2, 4, 8 and 16 switched units per tail              each transconductor
+            1, 2, 4, 8 and 16 switched units per tail, every       each transconductor
+            trim pin through a Schmitt trigger with a pull-down
 out_buffer  nfet_01v8_lvt source follower in deep n-well, body     drives the 2 pF load from lp
             tied to its source, 14 uA sink
 ==========  =====================================================  ==================================
@@ -89,7 +90,8 @@ out         output     DC 0.32 (ss_cold) to 0.43 V (ff_hot), 0.37 V at tt, the
                        follower's level below lp, with a 2 pF load
 iref        input      10 uA sunk into the pin from a source at vdd, with the pin
                        at 0.50 (ff_hot) to 0.59 V (ss_cold), 0.55 V at tt
-trim0       input      trim bit 0 (LSB), 0 V or vdd through up to 1 kOhm
+trim0       input      trim bit 0 (LSB), 0 V or vdd through up to 1 kOhm, Schmitt
+                       trigger input with a pull-down, so an open pin reads 0
 trim1..3    input      trim bits 1 to 3, as trim0
 trim4       input      trim bit 4 (MSB), as trim0
 ==========  =========  ===========================================================
@@ -124,7 +126,7 @@ Supply vdd              1.4 to 1.6 V
 Temperature             0 to 70 C            the trim must be repeated as section 9.1 says
 iref                    10 uA                from a source at vdd, errors in section 11
 vcm                     0.84 to 0.86 V       section 10
-Trim pins               0 V or vdd           a pin at mid-supply: section 11
+Trim pins               0 V or vdd           an open pin reads 0, thresholds in section 5
 Signal at in            100 mVpp             single-ended, around vcm
 Source impedance        1 kOhm               at in, vcm and each trim pin
 Load at out             2 pF                 MIM capacitor of the next stage
@@ -151,6 +153,27 @@ trim4  4, MSB  16                   4.0 uA
 At tt and 27 C the filter trims at code 9. The codes chosen at the other
 corners and temperatures are those of section 9.
 
+Each trim pin feeds a Schmitt trigger with a pull-down, and the trigger
+drives the set and clear lines of its bit at full rail. The input levels
+are given in the following table (run I1, ``signoff sim
+benches/design.toml input_levels --corner C --samples 0``, schematic).
+
+=======================================  ======================================
+Quantity                                 Value over the five corners
+=======================================  ======================================
+Rising threshold                         0.877 V (sf_cold) to 1.138 V (fs_hot)
+Falling threshold                        0.443 V (sf_cold) to 0.692 V (fs_hot)
+Hysteresis                               433 to 448 mV
+Pull-down current with the pin high      1.61 uA (ss_cold) to 2.66 uA (ff_hot),
+                                         from the pin's driver
+Pin capacitance                          28.6 fF low, 2.9 fF high at most
+=======================================  ======================================
+
+vdd/2 lies inside the hysteresis at every corner, so a pin at mid-supply
+keeps the state that it had. A pin held at mid-supply from power-up reads
+0. A pin at mid-supply draws up to 10.9 uA from vdd through its trigger
+(ff_hot, run B1).
+
 6. Electrical characteristics
 =============================
 
@@ -175,9 +198,15 @@ fs_hot     fs       1.6 V   70 C    typical
 .. include:: results.rst
 
 The drawn transconductor core (pair, mirror, followers, follower sinks and
-bypass capacitors) has an area of 3175 um^2 with zero DRC errors and an LVS
+bypass capacitors) has an area of 3128 um^2 with zero DRC errors and an LVS
 match (run S2, ``signoff run signoff/ota.toml``). The level_shift_loops_drawn
 row of that run reads 0 % overshoot at every corner on the extracted core.
+Every matched row of the core is one diffusion with its dummies in it, and
+the finger orders give both devices of a pair the same distances to the
+diffusion edges, so the kit's stress terms leave the mirror's copy within
+0.64 % at every corner (row mirror_stress, run S1, finger-level schematic).
+Two cores abutted side by side, or flipped edge to like edge, pass Magic's
+full rules and the kit's KLayout deck (run L2, ``make pair-drc``).
 
 The planted faults are each caught by the sign-off. The circuit fault
 sink_divider_one_unit (the follower-sink divider with one unit in its
@@ -201,6 +230,17 @@ is shown below (run V1, ``make sweep``, model). The grey lines mark the
 
 .. image:: sweep.png
    :width: 640
+
+THD against tone frequency at 100 mVpp and against amplitude at 200 kHz,
+at tt and sf_cold, is shown below (run H1, ``make thd-curves``, extracted).
+The dashed line marks the -40 dB limit of the thd row. THD passes -40 dB
+between 300 and 400 kHz at 100 mVpp, so the wanted signal must stay under
+about 100 mVpp above 300 kHz to keep -40 dB.
+
+.. image:: thd.png
+   :width: 640
+
+.. include:: thd.rst
 
 The drawn transconductor core is shown below (``make png`` from the GDS of
 ``make layout``).
@@ -263,11 +303,12 @@ Temperature after trim                  0.19 % to 0.29 % per        run V1, mode
 ======================================  ==========================  =======================
 
 A steady error of iref moves every tail current together, and the trim
-absorbs it while the code range still brackets 2 MHz. The range margins in
-the table above (5.1 % at code 31 at ss_cold, 70 C and 6.2 % at code 0 at
-ff_hot, 0 C) bound the iref error that the trim can take at those points.
-Section 11 gives the codes that the trim reaches with iref 10 % low and
-high on the transistors.
+absorbs it while the code range still brackets 2 MHz. The range margins of
+the transistors below bound the iref error that the trim can take. Section
+11 gives the codes that the trim reaches with iref 10 % low and high on the
+transistors.
+
+.. include:: range_margins.rst
 
 10. Common-mode window
 ======================

@@ -245,30 +245,44 @@ being a g4 at ss_cold (run S1).
 
 vcm is 0.85 V. Its window is set by two walls that the headroom bench holds
 at their own corners. At fs_hot, 70 C, code 0 and 1.6 V the diode-side
-drain d4 sits about 0.5 V above the held output, and the pair's output
+drain d4 sits about 0.35 V above the held output, and the pair's output
 conductance then moves the input share of the tail toward the 2 % limit. At
 sf_cold, 0 C, code 31 and 1.4 V the output cascode M5 runs out of drain
 voltage as vcm rises. The lowest good supply of the headroom bench against
-vcm is given below (run D4). Every entry is the worse of 0 and 70 C, and
-the headroom row asks for at most 1.4 V. A value of 1.61 V means that no
-supply up to 1.6 V is good.
+vcm is given below (run D12, ``signoff sim signoff/duntra.toml headroom
+--corner C --samples 0 --at vcm=0.80,...,0.90 --at temp=0,70`` at the five
+corners, extracted). Every entry is the worse of 0 and 70 C, and the
+headroom row asks for at most 1.4 V. A value of 1.61 V means that no supply
+up to 1.6 V is good. At sf_cold, 70 C and vcm of 0.88 V and above the
+replica check of the bench fails, so those entries have no value (shown as
+a dash).
 
-=========  ======  ======  ======  ======  ======  ======
-Corner     0.80 V  0.82 V  0.84 V  0.85 V  0.86 V  0.88 V
-=========  ======  ======  ======  ======  ======  ======
-tt         1.30    1.32    1.34    1.35    1.35    1.37
-ss_cold    1.30    1.32    1.34    1.35    1.36    1.37
-ff_hot     1.30    1.32    1.34    1.35    1.35    1.37
-sf_cold    1.34    1.36    1.38    1.39    1.40    1.42
-fs_hot     1.61    1.61    1.29    1.30    1.31    1.33
-=========  ======  ======  ======  ======  ======  ======
+=========  ====  ====  ====  ====  ====  ====  ====  ====  ====  ====  ====
+Corner     0.80  0.81  0.82  0.83  0.84  0.85  0.86  0.87  0.88  0.89  0.90
+=========  ====  ====  ====  ====  ====  ====  ====  ====  ====  ====  ====
+tt         1.29  1.30  1.31  1.32  1.33  1.34  1.35  1.35  1.36  1.37  1.38
+ss_cold    1.29  1.30  1.31  1.32  1.33  1.34  1.35  1.35  1.36  1.37  1.38
+ff_hot     1.29  1.30  1.31  1.32  1.33  1.34  1.35  1.35  1.36  1.37  1.38
+sf_cold    1.34  1.35  1.35  1.36  1.37  1.38  1.39  1.40  -     -     -
+fs_hot     1.61  1.61  1.61  1.61  1.28  1.29  1.30  1.31  1.32  1.33  1.34
+=========  ====  ====  ====  ====  ====  ====  ====  ====  ====  ====  ====
 
-The window is 0.84 to 0.86 V, so vcm must be held at 0.85 V within 10 mV.
-At 0.85 V the input share at fs_hot, 70 C, code 0, 1.6 V is 1.96 % off
-against the 2 % limit, and M5 keeps 17 mV over its 50 mV margin at
-sf_cold, 0 C, code 31, 1.4 V (run S1). Since the bench sweeps the supply
-itself, the fs_hot entries at 0 C and the sf_cold entries at 70 C also
-cover the process crossings fs, 1.4 V, 0 C and sf, 1.6 V, 70 C.
+The window is 0.84 to 0.87 V, against 0.84 to 0.86 V before XM3 went to 3/8
+and XM8 to 0.5/20. At 0 C the sf_cold entry at 0.88 V is 1.41 V (M5 short
+by 2 mV), so the top of the window is 0.87 V. Since the bench sweeps the
+supply itself, the fs_hot entries at 0 C and the sf_cold entries at 70 C
+also cover the process crossings fs, 1.4 V, 0 C and sf, 1.6 V, 70 C, and no
+passive sits in the bench's DC path, so the five corners hold every
+crossing of the specified ranges.
+
+The top of the window moved with Vsd1, which XM3 sets. The bottom did not
+move with the pair's length: a 8.75/10 pair (run T2, the headroom bench at
+fs_hot, 70 C on the schematic with the pair edited) still failed the share
+at 0.82 V. The input share at code 0 and 1.6 V falls only when the pair
+runs at a lower gm/Id (1.4 % with a 5/8 pair and Iu 1.4 times, attempt 3b
+of section 13), which the tail DAC cannot carry at code 31. The window of
+about 15 mV each side of 0.855 V is therefore what the core holds, short of
+the 40 mV each side that a receiver's common-mode source would like.
 
 The filter's own rows are far less sensitive to vcm. On the schematic
 before the core was drawn (run R14, ``signoff sim signoff/duntra.toml ac

@@ -21,7 +21,14 @@ set sources {
     offset     extracted
     headroom   extracted
     stability  extracted
+    thd_500k   extracted
     model      model
+    mirror_stress  "finger-level schematic"
+    input_pins     schematic
+    calibrate  "not built"
+    logic      "not built"
+    reset      "not built"
+    flow       "not built"
 }
 set extracted_meaning "extracted ota, other blocks schematic"
 
@@ -41,6 +48,9 @@ set codes {
     headroom   "codes 0 and 31"
     stability  "codes 0 and 31"
     model      "trimmed code"
+    thd_500k   "trimmed code"
+    mirror_stress  "codes 0 and 31"
+    input_pins     "every code bit"
 }
 set row_codes {
     cutoff_code0   "code 0"
