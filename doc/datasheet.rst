@@ -83,9 +83,10 @@ Pin         Type       Level and drive
 vdd         supply     1.4 to 1.6 V, 45.4 to 46.4 uA at code 10 with iref
 vss         ground     0 V, substrate and every nfet bulk
 in          input      vcm plus the signal, 100 mVpp single-ended for the THD row,
-                       gate input, driven through 1 kOhm in every bench
-vcm         input      0.85 V within 10 mV, gate input of all four transconductors,
-                       driven through 1 kOhm
+                       DC level within -20 to +40 mV of vcm, gate input, driven
+                       through 1 kOhm in every bench
+vcm         input      0.85 V, 0.84 to 0.87 V, gate input of all four
+                       transconductors, driven through 1 kOhm
 out         output     DC 0.32 (ss_cold) to 0.43 V (ff_hot), 0.37 V at tt, the
                        follower's level below lp, with a 2 pF load
 iref        input      10 uA sunk into the pin from a source at vdd, with the pin
@@ -125,9 +126,10 @@ Quantity                Range                Note
 Supply vdd              1.4 to 1.6 V
 Temperature             0 to 70 C            the trim must be repeated as section 9.1 says
 iref                    10 uA                from a source at vdd, errors in section 11
-vcm                     0.84 to 0.86 V       section 10
+vcm                     0.84 to 0.87 V       section 10
 Trim pins               0 V or vdd           an open pin reads 0, thresholds in section 5
-Signal at in            100 mVpp             single-ended, around vcm
+Signal at in            100 mVpp             single-ended, DC level within -20 to
+                                             +40 mV of vcm (section 10)
 Source impedance        1 kOhm               at in, vcm and each trim pin
 Load at out             2 pF                 MIM capacitor of the next stage
 ======================  ===================  =====================================================
@@ -313,24 +315,32 @@ transistors.
 10. Common-mode window
 ======================
 
-vcm must be held at 0.85 V within 10 mV. The window is set by the headroom
-of the transconductor's load, not by the filter response. At 0.80 and
-0.82 V no supply up to 1.6 V is good at fs_hot, because at 70 C, code 0 and
-1.6 V the input share of the tail leaves its 2 % limit. At 0.88 V the
-lowest good supply at sf_cold is 1.42 V, because at 0 C, code 31 and 1.4 V
-the output cascode runs out of drain voltage. The lowest good supply against
-vcm at every corner is given in section 4 of the Duntra design notes (run
-D4, extracted). THD moves by less than 1 dB from 0.80 to 0.90 V (run D5,
-extracted).
+vcm must stay within 0.84 to 0.87 V, so a source that sets it at 0.85 V may
+err by 10 mV down and 20 mV up. The window is set by the headroom of the
+transconductor's load, not by the filter response. At 0.83 V and below no
+supply up to 1.6 V is good at fs_hot, because at 70 C, code 0 and 1.6 V the
+input share of the tail leaves its 2 % limit. At 0.88 V the lowest good
+supply at sf_cold is 1.41 V, because at 0 C, code 31 and 1.4 V the output
+cascode runs out of drain voltage. The lowest good supply against vcm at
+every corner is given in section 4 of the Duntra design notes (run D12,
+extracted). THD moves by less than 1 dB from 0.80 to 0.90 V except at
+sf_cold and 0.90 V (run D5, extracted).
+
+The filter passes DC, so int and lp follow the DC level of in, and the
+pairs of the damping transconductors see its difference from vcm. The DC
+level of in may lie from 20 mV below to 40 mV above vcm, where the thd row
+holds at every corner (run D13, extracted). At 30 and 40 mV below vcm THD
+reaches -38.7 and -37.5 dB at sf_cold. An AC-coupled source should
+therefore be biased from vcm itself.
 
 11. Behaviour with bad inputs
 =============================
 
 The filter was run with each of its inputs wired wrongly, one at a time.
 A missing reference leaves every node clear of the rails, and a reference
-10 % off is absorbed by trimming again. A trim pin left at mid-supply is the
-one case that can stop the filter, so the trim pins must be driven to a
-rail.
+10 % off is absorbed by trimming again. A trim pin left open reads 0, and
+one at mid-supply reads 0 or 1 through its Schmitt trigger, so nref holds
+and the cutoff moves only by the step of that bit.
 
 .. include:: bad_inputs.rst
 
@@ -347,8 +357,19 @@ stand open in the sign-off's pending list.
    * - Item
      - Best figure
      - Reason
+   * - thd_500k, a row of the project's own
+     - -35.9 dB at sf_cold against at most -40 dB, -39.3 dB at fs_hot, the
+       best corner (run S1, extracted).
+     - HD2 of the single-ended core, which grows with the tone frequency.
+       Three recorded attempts each broke a wall at 1.4 V (section 13 of
+       the Duntra design notes).
    * - thd_stretch
-     - -44.98 dB at sf_cold against at most -46 dB (run S1, extracted).
-       The other four corners reach -46.6 dB or better.
-     - A stretch row, which gates nothing. Its cause at sf_cold has not
-       been isolated.
+     - -45.4 dB at sf_cold against at most -46 dB (run S1, extracted). The
+       other four corners reach -46.4 dB or better.
+     - A stretch row, which gates nothing.
+   * - The start-up calibration loop and its rows (calibrated_cutoff,
+       calibrated_cutoff_mismatch, logic_bench, logic_reset, logic_routing,
+       logic_slack_slow, logic_slack_fast)
+     - Not built.
+     - Until it is, the code is chosen at the operating temperature as
+       section 9.1 says.

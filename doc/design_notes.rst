@@ -153,6 +153,23 @@ V3     ``signoff sim signoff/duntra.toml model --corner C`` for each corner on a
        with ``tests/faults/damping_tail_short_unit.patch`` applied
 L1     ``signoff sim benches/design.toml pin_levels --corner C`` for each corner            extracted
 B1     ``make bad-inputs``                                                                  extracted
+D12    ``signoff sim signoff/duntra.toml headroom --corner C --samples 0``                  extracted
+       ``--at vcm=0.80,...,0.90 --at temp=0,70`` for each corner
+D13    ``signoff sim signoff/duntra.toml thd --corner C --samples 0``                       extracted
+       ``--at in_offset=-0.04,...,0.04`` for each corner
+H1     ``make thd-curves``                                                                  extracted
+I1     ``signoff sim benches/design.toml input_levels --corner C --samples 0``              schematic
+       for each corner
+I2     ``signoff sim signoff/duntra.toml input_pins --corner C --samples 0``                schematic (bias_gen and
+       for each corner                                                                      trim_dac)
+L2     ``make pair-drc``                                                                    drawn core, two copies
+T1     ``signoff sim signoff/duntra.toml thd_500k`` (or ``headroom``, ``stability``)        schematic, edited copies
+       ``--corner C --samples 0 --schematic`` on copies of the netlists edited as
+       section 13 lists
+T2     ``signoff sim signoff/duntra.toml headroom --corner fs_hot --samples 0``             schematic, edited copy
+       ``--schematic --at temp=70 --at vcm=0.78,...,0.84`` with an 8.75/10 pair
+T3     ``signoff sim signoff/duntra.toml mirror_stress --corner C --samples 0`` on a        finger-level schematic
+       copy whose finger plan is the earlier A B B A A B B A drawing
 =====  ===================================================================================  ==========================
 
 3. Trim range
@@ -289,16 +306,42 @@ before the core was drawn (run R14, ``signoff sim signoff/duntra.toml ac
 --corner C --samples 0 --at vcm_level=0.75,...,0.95``), the trim search settled
 at every corner from 0.75 to 0.95 V with a cutoff of 1.964 to 2.034 MHz and
 a passband gain of -0.29 to -0.41 dB. THD against vcm on the extracted
-transconductors is given below (run D5). It moves by less than 1 dB over
-the levels measured.
+transconductors is given below (run D5, ``signoff sim signoff/duntra.toml
+thd --corner tt,sf_cold,fs_hot --samples 0 --at vcm_level=0.80,0.85,0.90``).
+It moves by less than 1 dB over the levels measured, except at sf_cold and
+0.90 V, where M5 leaves saturation on the signal's peaks.
 
 =========  =========  =========  =========
 Corner     0.80 V     0.85 V     0.90 V
 =========  =========  =========  =========
-tt         -46.4 dB   -46.6 dB   -46.7 dB
-sf_cold    -44.7 dB   -45.0 dB   -44.1 dB
-fs_hot     -48.6 dB   -49.2 dB   -49.4 dB
+tt         -46.2 dB   -46.4 dB   -46.5 dB
+sf_cold    -45.2 dB   -45.4 dB   -43.3 dB
+fs_hot     -48.8 dB   -49.5 dB   -49.8 dB
 =========  =========  =========  =========
+
+The DC level of in against vcm matters far more, because the filter passes
+DC, so int and lp follow in while the pairs of gm2 and gm4 see the
+difference. THD of the 200 kHz tone against that difference is given below
+(run D13, ``signoff sim signoff/duntra.toml thd --corner C --samples 0
+--at in_offset=-0.04,...,0.04`` at the five corners, extracted). The thd
+row holds at every corner from 20 mV below to 40 mV above vcm, and sf_cold
+comes within 0.2 dB of the limit at both ends.
+
+=========  ======  ======  ======  ======  ======  ======  ======  ======  ======
+Corner     -40 mV  -30 mV  -20 mV  -10 mV  0       +10 mV  +20 mV  +30 mV  +40 mV
+=========  ======  ======  ======  ======  ======  ======  ======  ======  ======
+tt         -39.0   -40.7   -42.0   -44.3   -46.4   -49.8   -52.6   -51.3   -47.8
+ss_cold    -39.6   -40.8   -42.8   -44.6   -47.4   -50.7   -53.2   -51.6   -48.1
+ff_hot     -39.6   -40.5   -41.7   -43.9   -46.6   -49.1   -52.1   -51.2   -48.8
+sf_cold    -37.5   -38.7   -40.2   -42.7   -45.4   -47.0   -46.2   -43.2   -40.0
+fs_hot     -41.9   -43.5   -44.8   -46.9   -49.5   -52.2   -55.4   -56.1   -52.7
+=========  ======  ======  ======  ======  ======  ======  ======  ======  ======
+
+A static difference unbalances the pairs of gm1 and gm3 one way and those of
+gm2 and gm4 the other, and the even-order product of that imbalance adds to
+the core's own HD2 on one side and cancels it on the other. The
+cancellation is not used, because it depends on the corner and on each
+pair's offset (3.4 mV sigma at out).
 
 5. Headroom of the level-shifted load
 =====================================
@@ -845,6 +888,32 @@ Each failure met so far is listed with its cause and fix.
        states, and the operating point picks one without a history.
      - The bad-input bench reads the bit at the end of a supply ramp and
        runs AC with it, and every pin bench starts from a ramp.
+   * - With the mirror's dummies in the row's diffusion and their gates on
+       vdd, the extracted filter at tt moved to code 8, q 0.743 and a THD at
+       500 kHz of -34.5 dB.
+     - The dummies put 32 um^2 of gate oxide from d1 to vdd.
+     - The dummy gates sit on the well (d1), which is also their bulk, so
+       they hold no charge against d1. LVS keeps such dummies, so the
+       schematic lists them as XD1.
+   * - Dummies in XM5's row, whose stripes must sit on out or d2 inside the
+       d4 well, leaked about 1 uA from out into d4 at sf_cold, 0 C, code
+       31, 1.2 V in the extracted ota, and the headroom bench's replica
+       check failed.
+     - Magic writes all but one of such dummies' sources with zero area,
+       and BSIM4 then uses its default saturation current for the
+       forward-biased junction (the drawn areas leak about 10 nA).
+     - XM4 and XM5 each take an identical row of their own with no dummies,
+       which gives both the same distances to the diffusion edges.
+   * - With an odd cascode finger count, tying the ring through the outer
+       stripe put the d4 well on d1, which LVS caught.
+     - The row's end stripe is not always the well's net.
+     - Each well is tied through its own net's metal2 bar to the ring.
+   * - DRC errors (mcon.2, licon.2) where M6's ring met the sink stack, and
+       metal3 minimum area (m3.6) at M6's via stacks.
+     - Coincident ring sides of different heights put their contact arrays
+       out of step, and the via landings were too small.
+     - M6's ring sits 1 um apart, strapped to vss in metal1, and its via
+       stacks get larger metal3 pads.
    * - Trim search and range bench lost their vectors between codes.
      - Each new analysis makes a new current plot, so vectors of the
        previous plot were out of reach.

@@ -22,7 +22,11 @@ design notes.
 Findings 1 to 10 come from the first reading of the plan, findings 11 and 12
 from a second reading, and findings 13 to 29 from the review of the first cut.
 Findings 30 and 31 were made on the plan's model when it was first built,
-with the model bench's own runs.
+with the model bench's own runs. Findings 32 to 42 come from a review of the
+built filter: a reading of every netlist and bench with short runs at one
+corner, single-device runs of the drawn core's stress terms, a new user's
+run of the README, a reading of the datasheet, and a study of the
+distortion against tone frequency.
 Every measurement repair in the table has at least one named test case that
 fails on the measurement that it replaced. All findings are listed in the
 following table.
@@ -372,3 +376,113 @@ following table.
        planted fault damping_tail_short_unit holds. The four arrays come from
        one generator, spice/trim_dac.tcl, so they are alike by construction.
      - damping_tail_short_unit fault of run S1
+   * - 32
+     - The dummies of each matched row of the drawn core stood on their own
+       diffusion, so the end fingers sat 0.29 um from the diffusion edge,
+       and in the mirror's A B B A A B B A row both end fingers belonged to
+       XM1. With the kit's stress terms (sa and sb, which Magic does not
+       extract) the mirror copied with a ratio of 1.22 to 1.28 over the
+       corners, about 15 mV of input offset (run T3, the finger-level bench
+       on the earlier finger plan).
+     - serious
+     - Every matched row is one continuous diffusion with its dummies in
+       it, and the finger orders D A A B B D (pair) and
+       D D A A B B A A B B D D (mirror) give both devices of a pair the same
+       sa and sb. XM4 and XM5 each take an identical row of their own. The
+       layout and the finger-level netlist read one finger plan.
+     - mirror_stress row, 0.04 % to 0.64 % over the five corners (run S1),
+       DRC and LVS of run S2
+   * - 33
+     - THD of a 100 mVpp tone falls with its frequency: -37.2 dB at 500 kHz
+       and -31.6 dB at 1 MHz at sf_cold on the schematic, HD2 first, while
+       a low-IF receiver keeps its wanted signal up to about half the
+       cutoff. The 200 kHz row does not see it.
+     - serious
+     - Less capacitance on d4, smaller mirror diodes, a smaller pair and
+       more current at the same gm were tried (design notes, section 13).
+       Each gain of 1.5 to 7 dB broke a wall at 1.4 V, so the row of the
+       project's own stays open with its best figure. THD against tone
+       frequency and amplitude is in the datasheet.
+     - thd_500k row, open at -35.9 to -39.3 dB (run S1), run H1 (make
+       thd-curves)
+   * - 34
+     - A code chosen at 27 C and held gives -9.9 % at 70 C (sf_cold) and
+       +7.7 % at 0 C (ss_cold), so a receiver that trims once leaves the
+       4 % window after a warm-up of about 8 K.
+     - serious
+     - The start-up calibration loop, which the lock already holds as rows.
+       It is not built, so its rows stand in the pending list. The
+       datasheet says when to trim again.
+     - calibrated_cutoff rows (not built), run V1
+   * - 35
+     - The vcm window was 0.84 to 0.86 V, set by the input share at fs_hot,
+       70 C, code 0, 1.6 V and by M5 at sf_cold, 0 C, code 31, 1.4 V. A
+       common-mode source on a 1.4 to 1.6 V supply cannot hold 10 mV.
+     - serious
+     - XM3 at 3/8 lowers Vsd1, which moves the top wall out. The window is 0.84 to 0.87 V, short of the 40 mV
+       each side that was aimed at, because the input share at fs_hot did
+       not move with the pair's length (design notes, section 4). The
+       headroom bench keeps its definition of a good supply.
+     - run D12 (headroom bench against vcm at five corners, 0 and 70 C),
+       datasheet section 10
+   * - 36
+     - The cascode diode M4 kept 2.5 mV over its 50 mV allowance at
+       fs_hot, code 0, 1.6 V, 70 C.
+     - moderate
+     - XM8 at 0.5/20 halves M6's current, so Vgs6 falls and Vsd4 rises.
+       The cascode_diode_saturation row now asks for 20 mV, and the loop
+       overshoot rows are run again.
+     - cascode_diode_saturation row, 22.1 mV at fs_hot (run S1),
+       mirror_stability,
+       level_shift_loops and level_shift_loops_drawn rows
+   * - 37
+     - A trim pin at mid-supply turned on both pass devices and the clamp
+       of its bit and shunted nref: the cutoff fell by 99.9 % at tt and to
+       3 kHz at ff_hot.
+     - moderate
+     - Every trim pin feeds a pull-down, a Schmitt trigger and set and clear
+       inverters, so the switches of a bit never conduct together.
+     - input_pins row, under 0.001 mV at every corner (run S1), run B1
+       (make bad-inputs)
+   * - 38
+     - On a fresh clone ``make sim`` failed for want of the drawn core's
+       GDS, and ``make test`` ended in SIGNOFF FAIL.
+     - moderate
+     - The GDS, the generated views and the compiled model are file targets,
+       and every target that reads them depends on them.
+     - ``make sim`` on a fresh clone with an empty HOME, the CI run
+   * - 39
+     - Without gnuplot, ``make curves`` simulated, failed and deleted the
+       committed response picture.
+     - moderate
+     - The plot targets check for gnuplot first and write to a temporary
+       file that replaces the picture only when it is whole.
+     - ``make curves`` and ``make thd-curves`` run without gnuplot on the
+       path, picture unchanged
+   * - 40
+     - The deep n-well ring of the core had one contact to vdd, wells
+       reached every edge and the ports sat inside the cell, so two cores
+       could not be placed side by side.
+     - moderate
+     - The ring is strapped to vdd all round, every port leaves the cell at
+       its top or bottom edge, and every well keeps half its spacing rule
+       to the boundary.
+     - DRC of run S2, ``make pair-drc`` (zero errors side by side and
+       flipped, in Magic's full rules and the kit's KLayout deck)
+   * - 41
+     - The tail's p-well junction was counted twice in the extracted filter
+       (114 fF beside 43 fF already extracted), and so was the area part of
+       each n-well.
+     - minor
+     - ota_wells holds only what the extraction leaves out: sidewall diodes
+       on d1 and d4 and 73.4 fF from tail to vdd.
+     - every extracted row of run S1
+   * - 42
+     - The results named 1.971 MHz at sf_cold as the worst trimmed cutoff,
+       while 2.032 MHz at ff_hot lies nearer its limit, and the datasheet's
+       range margins were the model's.
+     - minor
+     - The table generator picks the worst by the distance to the nearer
+       limit and writes the range margins from the transistor run.
+     - tests/cases/tables (two_sided, nearest_edge, range_missing_point,
+       range_two_values), doc/range_margins.rst
