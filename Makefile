@@ -53,11 +53,11 @@ build/views/trim_dac.sp: spice/trim_dac.tcl
 	@mkdir -p build/views
 	tclsh spice/trim_dac.tcl $@
 
-build/views/ota_replica.sp: benches/ota_replica.tcl spice/ota.sp
+build/views/ota_replica.sp: benches/ota_replica.tcl benches/ota_netlist.tcl spice/ota.sp
 	@mkdir -p build/views
 	tclsh benches/ota_replica.tcl $@
 
-build/views/ota_fingers.sp: benches/ota_fingers.tcl layout/finger_plan.tcl spice/ota.sp
+build/views/ota_fingers.sp: benches/ota_fingers.tcl benches/ota_netlist.tcl layout/finger_plan.tcl spice/ota.sp
 	@mkdir -p build/views
 	tclsh benches/ota_fingers.tcl $@
 

@@ -18,45 +18,22 @@ source [file join $root layout finger_plan.tcl]
 # Devices of the ota schematic
 # ----------------------------------------------------------------------------
 
-set file [open $source r]
-set text [read $file]
-close $file
-
-set ports     {}
-set names     {}
-set capacitors {}
-set inside    0
-foreach line [split $text \n] {
-    if {[regexp -nocase {^\.subckt\s+ota\s+(.*)$} $line -> list]} {
-        set ports  $list
-        set inside 1
-        continue
+source [file join $root benches ota_netlist.tcl]
+set ota        [read_ota $source ota_fingers]
+set ports      [dict get $ota ports]
+set capacitors [dict get $ota capacitors]
+set names      {}
+foreach transistor [dict get $ota transistors] {
+    lassign $transistor name drain gate src bulk model sizes
+    set values [dict create drain $drain gate $gate source $src bulk $bulk model $model]
+    foreach pair $sizes {
+        lassign [split $pair =] key value
+        dict set values [string tolower $key] $value
     }
-    if {[regexp -nocase {^\.ends} $line]} {
-        set inside 0
-        continue
-    }
-    if {!$inside} {
-        continue
-    }
-    if {[regexp -nocase {^(XM\d+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(sky130_fd_pr__[np]fet\S*)\s+(.*)$} \
-            $line -> name drain gate src bulk model sizes]} {
-        set values [dict create drain $drain gate $gate source $src bulk $bulk model $model]
-        foreach pair $sizes {
-            lassign [split $pair =] key value
-            dict set values [string tolower $key] $value
-        }
-        set device([string toupper $name]) $values
-        lappend names [string toupper $name]
-    } elseif {[regexp -nocase {^XC\d+\s} $line]} {
-        lappend capacitors [string trim $line]
-    }
+    set device($name) $values
+    lappend names $name
 }
 
-if {[llength $ports] == 0} {
-    puts stderr "ota_fingers: no .subckt ota in $source"
-    exit 1
-}
 set planned [concat {*}[lmap row [array names row_devices] {set row_devices($row)}]]
 if {[lsort $names] ne [lsort $planned]} {
     puts stderr "ota_fingers: the plan holds [lsort $planned], $source holds [lsort $names]"

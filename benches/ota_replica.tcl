@@ -16,33 +16,11 @@ if {$argc > 0} {
 # Transistors of the ota schematic
 # ----------------------------------------------------------------------------
 
-set file [open $source r]
-set text [read $file]
-close $file
+source [file join $root benches ota_netlist.tcl]
+set ota     [read_ota $source ota_replica]
+set ports   [dict get $ota ports]
+set devices [dict get $ota transistors]
 
-set ports   {}
-set devices {}
-set inside  0
-foreach line [split $text \n] {
-    if {[regexp -nocase {^\.subckt\s+ota\s+(.*)$} $line -> names]} {
-        set ports  $names
-        set inside 1
-        continue
-    }
-    if {[regexp -nocase {^\.ends} $line]} {
-        set inside 0
-        continue
-    }
-    if {$inside && [regexp -nocase {^(XM\d+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(sky130_fd_pr__[np]fet\S*)\s+(.*)$} \
-            $line -> name drain gate source bulk model sizes]} {
-        lappend devices [list $name $drain $gate $source $bulk $model [string trim $sizes]]
-    }
-}
-
-if {[llength $ports] == 0} {
-    puts stderr "ota_replica: no .subckt ota in $source"
-    exit 1
-}
 if {[llength $devices] != 10} {
     puts stderr "ota_replica: expected 10 transistors in $source, found [llength $devices]"
     exit 1

@@ -111,6 +111,14 @@ d4 than the kit's junctions, without their voltage dependence. A schematic run
 (``--schematic``) holds none of the extracted parts, so it lacks 21.0 fF on
 d1, 3.5 fF on d4 and 36.0 fF from tail to vdd, besides all wiring.
 
+The extraction overstates some junctions. Where a dummy's source and drain
+share a net, Magic's netlist puts that net's whole diffusion on one of the
+dummy's terminals and still gives every other device on the net its own
+share, so the extracted junction areas run 1.5 to 1.7 times the drawn ones
+(35.96 um^2 of vdd diffusion in the d1 well against 20.88 um^2 drawn). The
+error adds capacitance and leakage, so the extracted rows err on the safe
+side.
+
 2. Runs
 =======
 
