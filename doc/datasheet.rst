@@ -291,9 +291,9 @@ Trim resolution, half the step at the   2.5 % (ff_hot, 0 C, code    run V1, mode
 trimmed code                            3)
 Trimmed error, worst of 15 corner and   1.60 % (ff_hot, 70 C)       run V1, model
 temperature points
-Trimmed error of the transistors at     1.971 to 2.032 MHz,         run S1, extracted
-the five corners                        -1.4 % to +1.6 %
-Model against transistors, trimmed      0.10 % (fs_hot)             run S1, model against
+Trimmed error of the transistors at     1.985 to 2.029 MHz,         run S1, extracted
+the five corners                        -0.8 % to +1.4 %
+Model against transistors, trimmed      0.12 % (sf_cold)            run S1, model against
 code                                                                extracted
 Model against transistors, every code   1.48 % (code 31, 0 C)       run V1, model against
 at tt, 0 to 70 C                                                    extracted

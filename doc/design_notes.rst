@@ -174,8 +174,9 @@ L2     ``make pair-drc``                                                        
 T1     ``signoff sim signoff/duntra.toml thd_500k`` (or ``headroom``, ``stability``)        schematic, edited copies
        ``--corner C --samples 0 --schematic`` on copies of the netlists edited as
        section 13 lists
-T2     ``signoff sim signoff/duntra.toml headroom --corner fs_hot --samples 0``             schematic, edited copy
-       ``--schematic --at temp=70 --at vcm=0.78,...,0.84`` with an 8.75/10 pair
+T2     ``signoff sim signoff/duntra.toml headroom --corner fs_hot --samples 0``             schematic
+       ``--schematic --at temp=70 --at vcm=0.78,...,0.84``, as committed and with an
+       8.75/10 pair, and an operating point of its deck at code 0, 1.6 V, vcm 0.82 V
 T3     ``signoff sim signoff/duntra.toml mirror_stress --corner C --samples 0`` on a        finger-level schematic
        copy whose finger plan is the earlier A B B A A B B A drawing
 =====  ===================================================================================  ==========================
@@ -192,25 +193,25 @@ trim search of the ac bench picks code 9 at tt, 27 C.
 ======  ========  =========  =========  ======  ========  =========  =========
 Code    0 C, MHz  27 C, MHz  70 C, MHz  Code    0 C, MHz  27 C, MHz  70 C, MHz
 ======  ========  =========  =========  ======  ========  =========  =========
-0       1.436     1.355      1.249      16      2.525     2.362      2.155
-1       1.527     1.440      1.327      17      2.575     2.410      2.197
-2       1.613     1.521      1.400      18      2.627     2.455      2.237
-3       1.696     1.597      1.470      19      2.674     2.500      2.277
-4       1.774     1.671      1.536      20      2.722     2.544      2.316
-5       1.850     1.741      1.599      21      2.770     2.586      2.353
-6       1.923     1.808      1.660      22      2.815     2.630      2.391
-7       1.993     1.871      1.718      23      2.860     2.670      2.426
-8       2.059     1.933      1.773      24      2.905     2.710      2.462
-9       2.123     1.994      1.827      25      2.947     2.751      2.497
-10      2.187     2.051      1.878      26      2.990     2.789      2.531
-11      2.246     2.107      1.928      27      3.033     2.827      2.564
-12      2.306     2.161      1.976      28      3.073     2.865      2.597
-13      2.362     2.213      2.023      29      3.114     2.902      2.631
-14      2.418     2.264      2.068      30      3.155     2.938      2.662
-15      2.472     2.314      2.112      31      3.193     2.974      2.693
+0       1.427     1.347      1.241      16      2.515     2.354      2.146
+1       1.518     1.432      1.319      17      2.565     2.402      2.189
+2       1.604     1.513      1.392      18      2.616     2.447      2.229
+3       1.686     1.589      1.461      19      2.665     2.492      2.269
+4       1.765     1.662      1.527      20      2.713     2.536      2.308
+5       1.840     1.732      1.591      21      2.760     2.579      2.345
+6       1.913     1.798      1.651      22      2.805     2.622      2.383
+7       1.982     1.862      1.708      23      2.851     2.663      2.419
+8       2.048     1.925      1.764      24      2.896     2.703      2.454
+9       2.113     1.985      1.819      25      2.938     2.744      2.489
+10      2.176     2.042      1.869      26      2.981     2.782      2.524
+11      2.236     2.098      1.920      27      3.024     2.820      2.557
+12      2.296     2.152      1.967      28      3.064     2.859      2.590
+13      2.352     2.205      2.014      29      3.105     2.896      2.623
+14      2.408     2.256      2.060      30      3.146     2.932      2.655
+15      2.461     2.306      2.104      31      3.185     2.968      2.686
 ======  ========  =========  =========  ======  ========  =========  =========
 
-At 27 C the step is 6.3 % at code 0, 3.1 % at code 8 and 1.2 % at code 31.
+At 27 C the step is 6.3 % at code 0, 3.1 % at code 8 and 1.2 % at code 30.
 The cutoff rises about as the tail current to the power 0.56, because the
 pair is in moderate inversion at code 0 (Vdsat 0.10 V) and in strong
 inversion at code 31 (Vdsat 0.17 V at tt, run D2).
@@ -226,15 +227,15 @@ are given below (run S1).
 =========  ================  =================  =================  =================
 Corner     Code 0, 0 C       Code 0, 70 C       Code 31, 0 C       Code 31, 70 C
 =========  ================  =================  =================  =================
-tt         1.436 MHz         1.249 MHz          3.193 MHz          2.693 MHz
-ss_cold    1.222 MHz         1.064 MHz          2.722 MHz          2.299 MHz
-ff_hot     1.700 MHz         1.478 MHz          3.773 MHz          3.182 MHz
-sf_cold    1.421 MHz         1.235 MHz          3.131 MHz          2.637 MHz
-fs_hot     1.444 MHz         1.252 MHz          3.206 MHz          2.704 MHz
+tt         1.427 MHz         1.241 MHz          3.185 MHz          2.686 MHz
+ss_cold    1.216 MHz         1.058 MHz          2.716 MHz          2.293 MHz
+ff_hot     1.688 MHz         1.468 MHz          3.760 MHz          3.173 MHz
+sf_cold    1.415 MHz         1.227 MHz          3.118 MHz          2.633 MHz
+fs_hot     1.431 MHz         1.240 MHz          3.192 MHz          2.693 MHz
 =========  ================  =================  =================  =================
 
-Code 0 stays 5.6 % under the 1.8 MHz limit at ff_hot, 0 C, and code 31
-stays 4.5 % over the 2.2 MHz limit at ss_cold, 70 C. An Iu of 0.333 uA was
+Code 0 stays 6.2 % under the 1.8 MHz limit at ff_hot, 0 C, and code 31
+stays 4.2 % over the 2.2 MHz limit at ss_cold, 70 C. An Iu of 0.333 uA was
 tried first (section 5.5) and left the tail DAC out of saturation at code
 31, so Iu went back to 0.25 uA and the capacitors were made smaller to keep
 the range.
@@ -249,21 +250,21 @@ q_typical row judges at tt only.
 =========  ====  =========  ========  ==========  ===========  =====
 Corner     Code  fc (MHz)   Gain      Peaking     At 8 MHz     q
 =========  ====  =========  ========  ==========  ===========  =====
-tt         9     1.994      -0.29 dB  0.0008 dB   26.9 dB      0.716
-ss_cold    13    2.015      -0.29 dB  0.0017 dB   25.4 dB      0.695
-ff_hot     7     2.032      -0.30 dB  0.0049 dB   27.8 dB      0.744
-sf_cold    7     1.971      -0.31 dB  0.0005 dB   27.4 dB      0.719
-fs_hot     12    1.984      -0.29 dB  0.0011 dB   26.7 dB      0.712
+tt         9     1.985      -0.29 dB  0.0006 dB   26.9 dB      0.715
+ss_cold    13    2.007      -0.29 dB  0.0015 dB   25.4 dB      0.692
+ff_hot     7     2.020      -0.30 dB  0.0093 dB   27.9 dB      0.744
+sf_cold    8     2.029      -0.31 dB  0.0002 dB   26.7 dB      0.718
+fs_hot     13    2.017      -0.30 dB  0.0008 dB   26.1 dB      0.710
 =========  ====  =========  ========  ==========  ===========  =====
 
-Over the 10 mismatch samples at tt the passband gain stays within -0.44 to
--0.08 dB and THD within -48.0 to -44.3 dB, and the output offset sigma over
-30 samples is 3.15 mV (run S1). THD at the trimmed code is -46.6, -47.5,
--46.8, -45.0 and -49.2 dB at tt, ss_cold, ff_hot, sf_cold and fs_hot (run
+Over the 10 mismatch samples at tt the passband gain stays within -0.45 to
+-0.21 dB and THD within -47.3 to -44.4 dB, and the output offset sigma over
+30 samples is 3.44 mV (run S1). THD at the trimmed code is -46.4, -47.4,
+-46.6, -45.4 and -49.5 dB at tt, ss_cold, ff_hot, sf_cold and fs_hot (run
 S1), so the -46 dB stretch row is missed at sf_cold only. At tt the output
-noise is 144.6 uVrms and the supply current 44.9 uA at code 9. The filter
-settles within 37.6 us of the supply ramp at every corner, the slowest node
-being a g4 at ss_cold (run S1).
+noise is 143.6 uVrms and the supply current 44.8 uA at code 9. The filter
+settles within 39.7 us of the supply ramp at every corner, the slowest node
+being at ss_cold (run S1).
 
 4. Common-mode level
 ====================
@@ -300,10 +301,16 @@ also cover the process crossings fs, 1.4 V, 0 C and sf, 1.6 V, 70 C, and no
 passive sits in the bench's DC path, so the five corners hold every
 crossing of the specified ranges.
 
-The top of the window moved with Vsd1, which XM3 sets. The bottom did not
-move with the pair's length: a 8.75/10 pair (run T2, the headroom bench at
-fs_hot, 70 C on the schematic with the pair edited) still failed the share
-at 0.82 V. The input share at code 0 and 1.6 V falls only when the pair
+The top of the window moved with Vsd1, which XM3 sets. The bottom is the
+pair's own output conductance. At fs_hot, 70 C, code 0, 1.6 V and vcm of
+0.82 V, XM9 carries 1.259 uA and XM10 1.209 uA, and the 50 nA between them
+is its gds of 98 nS times the 0.505 V between d4 and out (run T2, an
+operating point of the headroom deck on the schematic). The stack drops only
+0.27 V there, so d4 sits high. The gds did not fall with the pair's length:
+an 8.75/10 pair (run T2, the same deck with the pair edited) still failed
+the share at 0.82 V, as the output conductance of the kit's halo-implanted
+lvt device comes mostly from the drain's pull on its threshold rather than
+from its length. The input share at code 0 and 1.6 V falls only when the pair
 runs at a lower gm/Id (1.4 % with a 5/8 pair and Iu 1.4 times, attempt 3b
 of section 13), which the tail DAC cannot carry at code 31. The window of
 about 15 mV each side of 0.855 V is therefore what the core holds, short of
@@ -366,19 +373,21 @@ Vds - Vdsat - 50 mV, and g4 is its level above vss less 80 mV.
 =======================================  ==============================  =============
 Wall                                     Tightest case                   Worst figure
 =======================================  ==============================  =============
-M1 and M2 saturated                      fs_hot, 70 C, code 0, 1.6 V     32 mV (M1)
-M4 and M5 saturated                      fs_hot, 70 C, code 0, 1.6 V     2.5 mV (M4)
-Output cascode M5 saturated              sf_cold, 0 C, code 31, 1.4 V    17 mV
-Pair saturated                           sf_cold, 0 C, code 31, 1.4 V    64 mV
-Sink under g4 saturated                  sf_cold, 0 C, code 31, 1.4 V    66 mV
-Cascode gate g4 above its sink           sf_cold, 0 C, code 31, 1.4 V    109 mV
+M1 and M2 saturated                      fs_hot, 70 C, code 0, 1.6 V     19 mV (M1)
+M4 and M5 saturated                      fs_hot, 70 C, code 0, 1.6 V     22 mV (M4)
+Output cascode M5 saturated              sf_cold, 0 C, code 31, 1.4 V    27 mV
+Pair saturated                           sf_cold, 0 C, code 31, 1.4 V    59 mV
+Sink under g4 saturated                  sf_cold, 0 C, code 31, 1.4 V    81 mV
+Cascode gate g4 above its sink           sf_cold, 0 C, code 31, 1.4 V    126 mV
 Tail DAC saturated                       fs_hot, 0 C, code 31, 1.4 V     68 mV
-Input share within 2 %                   fs_hot, 70 C, code 0, 1.6 V     1.96 % high
-Copy within 2 %                          fs_hot, 70 C, code 0, 1.6 V     0.53 % high
+Input share within 2 %                   fs_hot, 70 C, code 0, 1.6 V     1.93 % high
+Copy within 2 %                          sf_cold, 70 C, code 31, 1.4 V   1.20 % off
 =======================================  ==============================  =============
 
 Between fs_hot, 70 C and sf_cold, 0 C at code 31 the diode drop Vsd1 moves
-from 0.222 to 0.420 V and Vsd4 from 0.212 to 0.461 V (run D2).
+from 0.209 to 0.410 V and Vsd4 from 0.232 to 0.475 V (run D2). The copy is
+worst hot at sf_cold, because the mirror row ends on vdd and its
+forward-biased diffusion in the d1 well is larger than before (section 1).
 
 5.2 Device table
 ----------------
@@ -392,28 +401,28 @@ is positive in subthreshold.
 =========  ====  =====  =====  =====  =====  ==========  ==========  =====  ===========  =========
 Corner     Temp  Vsg1   Vsd1   Vsg4   Vsd4   XM3 below   XM6 below   Vgs9   Pair margin  M5 margin
 =========  ====  =====  =====  =====  =====  ==========  ==========  =====  ===========  =========
-tt         0     0.968  0.352  0.763  0.367  62          404         0.651  406          226
-tt         70    0.868  0.291  0.631  0.307  53          453         0.636  472          267
-ss_cold    0     0.975  0.365  0.792  0.386  62          391         0.671  293          117
-ss_cold    70    0.876  0.305  0.661  0.327  53          441         0.657  357          159
-ff_hot     0     0.961  0.339  0.728  0.356  62          424         0.630  512          333
-ff_hot     70    0.861  0.278  0.597  0.291  53          464         0.615  582          373
-sf_cold    0     0.984  0.420  0.789  0.461  62          409         0.625  119          73
-sf_cold    70    0.885  0.360  0.657  0.400  53          459         0.610  183          115
-fs_hot     0     0.951  0.283  0.731  0.272  62          399         0.676  697          380
-fs_hot     70    0.850  0.222  0.600  0.212  53          447         0.662  763          421
+tt         0     0.972  0.342  0.756  0.382  51          428         0.651  401          236
+tt         70    0.872  0.279  0.622  0.327  40          483         0.636  464          279
+ss_cold    0     0.979  0.355  0.786  0.400  50          414         0.671  290          128
+ss_cold    70    0.880  0.292  0.652  0.347  39          473         0.657  350          172
+ff_hot     0     0.964  0.330  0.722  0.371  52          447         0.630  505          343
+ff_hot     70    0.864  0.266  0.589  0.309  41          492         0.615  575          385
+sf_cold    0     0.988  0.410  0.782  0.475  51          433         0.626  114          82
+sf_cold    70    0.889  0.348  0.648  0.419  39          490         0.610  176          126
+fs_hot     0     0.954  0.273  0.726  0.287  51          422         0.676  692          391
+fs_hot     70    0.854  0.209  0.593  0.232  40          476         0.662  755          434
 =========  ====  =====  =====  =====  =====  ==========  ==========  =====  ===========  =========
 
-The pair and M5 margins here are Vds - Vdsat without the 50 mV. XM3 sits 53
-to 63 mV and XM6 386 to 464 mV under its threshold at every corner, code
+The pair and M5 margins here are Vds - Vdsat without the 50 mV. XM3 sits 39
+to 52 mV and XM6 408 to 492 mV under its threshold at every corner, code
 and temperature of run D2, so both followers are in subthreshold. At tt, M1 and M4
 sit within 5 mV of their thresholds at code 31 and further under at code 0.
 
-The junction currents of M1, M2, M4 and M5 ([ibs] and [ibd]) stay small
-because each forward-biased source is an inner strip. The largest is
-15.1 nA (M5 source, sf_cold, 70 C, code 31), 0.30 % of its 5.0 uA drain
-current, against 12.4 nA in the M4 source, so the copy moves by about
-0.05 %. At 0 C no junction carries more than 0.32 nA (run D2).
+The junction currents of M1, M2, M4 and M5 ([ibs] and [ibd]) stay small.
+The largest is 1.66 nA (M5 source, sf_cold, 70 C, code 31), 0.033 % of its
+5.0 uA drain current (run D2). The mirror's dummies XD1, whose stripes on
+vdd sit in the d1 well, are not in the table. The copy row of the headroom
+bench holds their effect (section 5.1).
 
 5.3 Vertical PNP
 ----------------
@@ -464,19 +473,19 @@ temperature, and vdd_min_v is the worse of 0 and 70 C.
 =========  ==========  ==============  ============  ==================  ================
 Corner     vdd_min_v   pfet_margin_mv  m4_margin_mv  follower_margin_mv  Stacked rival
 =========  ==========  ==============  ============  ==================  ================
-tt         1.35        81.4            149.3         58.6                no good supply
-ss_cold    1.35        64.2            185.0         61.6                no good supply
-ff_hot     1.35        89.4            89.9          53.2                no good supply
-sf_cold    1.39        17.1            272.8         62.1                no good supply
-fs_hot     1.30        2.5             2.5           52.7                no good supply
+tt         1.34        92.5            166.3         46.3                no good supply
+ss_cold    1.34        74.8            199.7         50.1                no good supply
+ff_hot     1.34        78.1            108.8         39.7                no good supply
+sf_cold    1.38        26.6            287.8         50.7                no good supply
+fs_hot     1.29        19.5            22.1          39.0                no good supply
 =========  ==========  ==============  ============  ==================  ================
 
 The stacked-diode rival, with the same pair and pfet sizes, finds no good
 supply up to 1.6 V at any corner. The extracted and schematic figures of
-the same bench agree within 0.5 mV at tt and within 4.2 mV elsewhere (M4
-margin at fs_hot, 70 C, 2.5 mV extracted against 6.6 mV on the schematic),
-because the per-W threshold shift of the kit's models tells single fingers
-from whole devices (run D8).
+the same bench differ by up to 4 mV away from tt (M4 margin at fs_hot,
+70 C, 22.1 mV extracted against 26.2 mV on the schematic), because the per-W
+threshold shift of the kit's models tells single fingers from whole devices
+(run D8 on the earlier core, and run T1 for the 26.2 mV).
 
 5.5 Sizings tried
 -----------------
@@ -501,7 +510,8 @@ No.    Sizing                                      vdd_min_v (V)             Out
 2a     as 2 with vcm 0.83                          1.33 1.33 1.33 1.37 1.61  the same share wall
 2b     as 2 with vcm 0.86                          1.35 1.36 1.35 1.40 1.31  met, 8 mV of M5 margin at sf_cold
 3      as 2 with vcm 0.85                          1.35 1.35 1.35 1.39 1.30  met at every corner
-4      as 3, drawn, extracted, C1 = 28 units       1.35 1.35 1.35 1.39 1.30  met at every corner (run S1)
+4      as 3, drawn, extracted, C1 = 28 units       1.35 1.35 1.35 1.39 1.30  met at every corner (earlier core)
+5      as 4, XM3 3/8, XM8 0.5/20, redrawn rows     1.34 1.34 1.34 1.38 1.29  met at every corner (run S1)
 =====  ==========================================  ========================  ======================================
 
 Sizing 1 also missed the range with the first cut's capacitors (code 31 at
@@ -515,7 +525,7 @@ before sizing 3.
 C1/C2 is set from the q figure of the ac bench, a least-squares fit of
 ``|H(lp)|^2`` to a second-order magnitude over 0.1 to 1.5 times the -3 dB
 frequency. The extracted parasitics raise Q by about 4 % over the
-schematic (0.716 against 0.685 at tt, and 0.719 against 0.689 at sf_cold,
+schematic (0.715 against 0.684 at tt, and 0.718 against 0.688 at sf_cold,
 runs S1 and D10), so the ratio was set on the extracted transconductors.
 The trials are given below (run D6).
 
@@ -565,7 +575,7 @@ so the textbook overshoot (peak over final value) reads over 100 % on a
 well-damped loop. The bench therefore reads the swing back past the final
 value after the largest excursion, as a share of that excursion, which
 equals the usual overshoot on a second-order step. It reads 0 % at every
-corner (run S1), and the transconductance peaks by at most 0.034 dB up to
+corner (run S1), and the transconductance peaks by at most 0.016 dB up to
 20 MHz.
 
 8. Drawn core
@@ -574,26 +584,32 @@ corner (run S1), and the transconductance peaks by at most 0.034 dB up to
 The core is drawn by ``layout/ota.tcl``, a Magic script that calls the
 kit's device generators. The pair sits in deep n-well with its p-well ring
 on tail, the mirror pair and the cascode pair each in one n-well with a
-tap ring on d1 and d4, and each matched row has dummies at its ends. Ports
-and the nets d1, g1, d4, g4 and d2 are labelled on metal, so benches probe
-them in the extracted netlist. The drawn core alone gives the figures
-below (run S2).
+tap ring on d1 and d4, and every matched row holds its dummies in its own
+diffusion (section 1). Ports and the nets d1, g1, d4, g4 and d2 are
+labelled on metal, so benches probe them in the extracted netlist. Every
+port leaves the cell at its top or bottom edge, the deep n-well ring is
+strapped to vdd all round, and every well keeps half its spacing rule to
+the boundary, so cores can abut. The drawn core alone gives the figures
+below (run S2, and run L2 for the abutment).
 
 ====================================  ==============================
 Check                                 Result
 ====================================  ==============================
 DRC, KLayout deck and Magic full      zero errors
 LVS against ``spice/ota.sp``          match
-Area                                  3175 um^2
-Extracted wiring capacitance          317.8 fF
+Area                                  3128 um^2 (68.6 x 45.6 um)
+Extracted capacitance, every C        326.6 fF
+element of the netlist
+Two cores abutted, three ways         zero errors, Magic full rules
+                                      and KLayout deck
 level_shift_loops_drawn               0 % at every corner
 Planted fault bypass_plate_on_d2      fails LVS
 ====================================  ==============================
 
 The extracted transconductors raise the cutoff at a fixed code by about
-2.4 % against the schematic (code 10 at tt, 2.051 against 2.003 MHz, runs
-D1 and D10) and Q by about 4 %, so tt trims at code 9 extracted and at
-code 10 on the schematic. The picture of
+2.6 % against the schematic (code 10 at tt, 2.042 against 1.990 MHz, runs
+D1 and D10) and Q by about 4.5 % (0.715 against 0.684), so tt trims at code
+9 extracted and at code 10 on the schematic. The picture of
 the core is ``doc/ota_layout.png``, written by ``make png``.
 
 9. Range crossings
