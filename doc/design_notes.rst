@@ -151,8 +151,9 @@ D8     ``signoff sim signoff/duntra.toml headroom --corner C --at temp=0,70``, w
 D9     ``make crossings``                                                                   extracted
 D10    ``signoff sim signoff/duntra.toml ac --corner C --samples 0 --schematic``            schematic
        for tt and sf_cold
-D11    ``signoff sim signoff/duntra.toml headroom --corner fs_hot --at temp=0,70`` on a     extracted
-       copy with ``tests/faults/sink_divider_one_unit.patch`` applied, and on a clean copy
+D11    ``signoff sim signoff/duntra.toml headroom --corner fs_hot --samples 0``             extracted
+       ``--at temp=0,70`` on a copy with ``tests/faults/sink_divider_one_unit.patch``
+       applied, and on a clean copy
 P1     ``make curves``                                                                      extracted
 V1     ``make sweep``                                                                       model, parameters from
                                                                                             the extracted ota
@@ -632,9 +633,10 @@ gives the follower sinks 31 nA. The buffer's 56 sink units carry 14 uA.
 The planted circuit fault sink_divider_one_unit ties the source of the
 second unit of the divider's series pair to the split node, so the sinks
 get 1/16 of the feed instead of 1/31. The follower current nearly doubles,
-M4 leaves saturation at fs_hot, 70 C, code 0, 1.6 V, and the headroom row
-fails there. The faults check of run S1 catches it. The patched copy reads 1.61 V at
-fs_hot, 70 C with an M4 margin of -15.7 mV, against 1.26 V clean (run D11).
+M1 leaves saturation at fs_hot, 70 C, code 0, 1.6 V, and the headroom row
+fails there. The faults check of run S1 catches it. The patched copy reads
+1.61 V at fs_hot, 70 C with a pfet margin of -2.9 mV and an M4 margin of
+3.8 mV, against 1.25 V clean (run D11).
 
 11. Verilog-A model
 ===================
@@ -662,8 +664,8 @@ sits at vcm, so the coupling between the two inputs through the tail
 one.
 
 The excess phase was needed. At 2 MHz the mirror delays the current by
-about 8.8 degrees at tt, code 9, and a model without it sets the cutoff
-18 % to 22 % low. The split into two input paths and the input lead are
+about 8.8 degrees at tt, code 9 (on the earlier core), and a model without
+it sets the cutoff 18 % to 22 % low. The split into two input paths and the input lead are
 smaller terms. The errors of the model filter against the transistors at
 the trimmed code are listed below with terms left out (run V2).
 
@@ -671,11 +673,11 @@ the trimmed code are listed below with terms left out (run V2).
 Corner     Code  Full model  Without the  One input path's  Without excess
                              input lead   pole and zero     phase or lead
 =========  ====  ==========  ===========  ================  ===============
-tt         9     +0.01 %     -1.30 %      -0.63 %           -20.5 %
-ss_cold    13    +0.03 %     -1.07 %      -0.34 %           -18.4 %
-ff_hot     7     -0.01 %     -1.43 %      -0.73 %           -22.4 %
-sf_cold    7     +0.05 %     -1.10 %      +0.13 %           -20.3 %
-fs_hot     12    -0.10 %     -1.53 %      -0.93 %           -20.3 %
+tt         9     +0.05 %     -1.07 %      -0.60 %           -20.0 %
+ss_cold    13    +0.06 %     -0.93 %      -0.35 %           -18.0 %
+ff_hot     7     +0.03 %     -1.17 %      -0.68 %           -21.8 %
+sf_cold    8     +0.12 %     -0.83 %      +0.25 %           -19.8 %
+fs_hot     13    +0.00 %     -1.22 %      -0.80 %           -19.5 %
 =========  ====  ==========  ===========  ================  ===============
 
 The model bench (``benches/model.tcl``, a command bench of the sign-off)
@@ -688,7 +690,7 @@ The planted fault damping_tail_short_unit leaves tail array 4 with nine of
 its ten fixed units, so gm4 falls about 5 % short of the other three at
 every code. The model characterises one ota on tail array 1 and uses it
 for all four, so it misses the slip. In run V3 the model's cutoff lies
-3.6 % (ss_cold) to 5.1 % (ff_hot) below the transistors' at the trimmed
+3.5 % (fs_hot) to 5.0 % (ff_hot) below the transistors' at the trimmed
 code, and the model_agreement row fails at every corner.
 
 12. Code sweep on the model

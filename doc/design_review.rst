@@ -363,13 +363,13 @@ following table.
      - serious
      - Each input path of the model gets a pole and a zero, and each input a
        lead on its capacitance, all fitted at 2 MHz, with gm kept from
-       10 kHz. The full model agrees within 0.10 % at every corner (run S1),
+       10 kHz. The full model agrees within 0.12 % at every corner (run S1),
        and run V2 gives the error with each term left out.
      - model_agreement row, run V2, tests/cases/characterise_*.txt
    * - 31
      - The model characterises one ota on tail array 1 and stands it in for
        all four. A slip in another tail array (tail array 4 with nine fixed
-       units) leaves the model's cutoff 3.6 % to 5.1 % below the transistors'
+       units) leaves the model's cutoff 3.5 % to 5.0 % below the transistors'
        (run V3), and no row of the model would name the array.
      - minor
      - The slip fails the model_agreement row at every corner, which the
