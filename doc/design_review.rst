@@ -73,7 +73,7 @@ following table.
      - serious
      - K = 10 fixed units and Iu = 0.25 uA, chosen from the cutoff measured
        against code at tt, 0 C and 70 C. tt trims at code 9, and code 31 at
-       ss_cold, 70 C reaches 2.299 MHz (run S1 of the design notes,
+       ss_cold, 70 C reaches 2.293 MHz (run S1 of the design notes,
        extracted transconductors).
      - cutoff_code0 and cutoff_code31 rows at 0 and 70 C at every corner, the
        cutoff-against-code table in the design notes
@@ -128,7 +128,7 @@ following table.
        about 13 mV of offset sigma and the output about 19 mV, against the
        5 mV stretch row, which needs about 45 um2 per mirror pfet.
      - moderate
-     - The mirror pfets are 32 um2 each (32/1). The offset sigma is 3.15 mV
+     - The mirror pfets are 32 um2 each (32/1). The offset sigma is 3.44 mV
        over 30 samples (run S1 of the design notes, extracted
        transconductors).
      - offset_sigma stretch row, 30 fixed-seed samples
@@ -153,7 +153,7 @@ following table.
        Vsd >= Vdsat + 50 mV at both tail currents. The bench prints each
        margin at 1.4 and 1.6 V.
      - headroom row, and the project's own row pfet_saturation, which judges
-       the least pfet margin on its own (met, least 2.5 mV at fs_hot, run S1)
+       the least pfet margin on its own (met, least 19.5 mV at fs_hot, run S1)
    * - 12
      - The wall table left out the saturation of the cascode diode M4, which
        needs Vsg4 - Vgs6 >= Vdsat4. With M6 sized like M3, Vsd4 is about
@@ -166,7 +166,7 @@ following table.
        0.2 V against Vgs3, and the well on d4 lowers Vsg4 where Vsd4 is
        largest.
      - headroom row, the project's own row cascode_diode_saturation (met,
-       2.5 mV at fs_hot, 70 C, code 0, 1.6 V, run S1), the device table in
+       22.1 mV at fs_hot, 70 C, code 0, 1.6 V, run S1), the device table in
        the design notes
    * - 13
      - At sf_cold the stack Vsd1 + Vsd4 reaches about 1.0 V at 1.4 V and the
@@ -179,8 +179,8 @@ following table.
      - Each diode pair sits in an n-well tied to its own diode node (M1 and
        M2 on d1, M4 and M5 on d4), which lowers \|Vth\| where Vsd is largest,
        with a strongly inverted 7/8 lvt pair and a subthreshold XM3. The
-       filter trims at every corner and the headroom row reads 1.26 to
-       1.39 V (run S1, extracted transconductors).
+       filter trims at every corner and the headroom row reads 1.25 to
+       1.38 V (run S1, extracted transconductors).
      - headroom, pfet_saturation and cascode_diode_saturation rows at every
        corner, every filter row at sf_cold
    * - 14
@@ -189,7 +189,7 @@ following table.
        share of the tail to 2.3 % at 1.6 V and code 0.
      - serious
      - The share condition stays. The strongly inverted 7/8 pair and vcm at
-       0.85 V bring the share to 1.96 % at fs_hot, 70 C, code 0, 1.6 V (run
+       0.85 V bring the share to 1.93 % at fs_hot, 70 C, code 0, 1.6 V (run
        S1), which sets the lower edge of the vcm window.
      - headroom row at ff_hot and fs_hot
    * - 15
@@ -243,7 +243,7 @@ following table.
      - XM3 is 4.2/8 and sits 53 to 63 mV under its threshold at every corner,
        code and temperature, XM6 386 to 464 mV. The d1 well brings the
        raised Vsd1 back down.
-     - follower_subthreshold row of the project's own (least 52.7 mV, run
+     - follower_subthreshold row of the project's own (least 39.0 mV, run
        S1), device table
    * - 19
      - A vcm of 0.8 V has no window on the walls of the plan. The tail needs
@@ -312,7 +312,7 @@ following table.
        bypass capacitor of g1 slews about 0.75 V and g4 settles in about 70 us
        against the 100 us limit.
      - moderate
-     - The sinks stay at a fixed 31 nA. The filter settles within 37.6 us at
+     - The sinks stay at a fixed 31 nA. The filter settles within 39.7 us at
        every corner and both codes (run S1).
      - startup row at codes 0 and 31
    * - 26
@@ -321,8 +321,8 @@ following table.
        strongly inverted pair also raises the mirror's share of the offset to
        about 6 mV at out.
      - minor
-     - Budgets corrected. The noise is 144.6 uVrms at tt and the offset sigma
-       3.15 mV (run S1).
+     - Budgets corrected. The noise is 143.6 uVrms at tt and the offset sigma
+       3.44 mV (run S1).
      - noise row, offset_sigma stretch row
    * - 27
      - With wells on both diode nodes at sf, 1.4 V, 70 C and code 31, a case
@@ -331,9 +331,10 @@ following table.
        against the 2 % test, gm is 2.2 % low and lp is 7 mV off. With the trial's
        junction areas corrected the copy is still 2.25 % off.
      - moderate
-     - Junction areas come from the drawn fingers, with the mirror sources on
-       inner strips only. At sf, 1.4 V, 70 C, code 31 the copy holds within
-       2 % and the headroom row reads 1.35 V (run S1).
+     - Junction areas come from the drawn fingers. The mirror row that gives
+       both devices the same stress ends on vdd, so its forward-biased
+       diffusion grew, and at sf, 1.4 V, 70 C, code 31 the copy is 1.20 %
+       off, within its 2 %, and the headroom row reads 1.34 V (run S1).
      - headroom row at 70 C, cutoff_code31 row at 70 C
    * - 28
      - The n-well to substrate diodes of the wells (about 50 fF on d1 and 15 fF
