@@ -778,7 +778,7 @@ corner (cascode_diode_saturation, now a 20 mV row) and lowers d4 at fs_hot,
 which helps the input share. XM3 at 3/8 lowers Vsd1 by about 9 mV, which
 moves margin from M1 at fs_hot to M5 at sf_cold and raises the top of the
 vcm window (section 4). On the way the 200 kHz THD at sf_cold moved from
--45.0 to -45.7 dB (extracted), still short of the -46 dB stretch row.
+-45.0 to -45.4 dB (run S1, extracted), still short of the -46 dB stretch row.
 
 14. Trim pin inputs
 ===================
@@ -895,13 +895,6 @@ Each failure met so far is listed with its cause and fix.
    * - Passband gain spread and THD over mismatch with 8/0.25 mirror pfets.
      - The copy error unbalances the pair.
      - Mirror pfets 32/1 with a bypass capacitor.
-   * - A trim pin at mid-supply shunted nref to vss (cutoff -99.9 % at
-       ff_hot, nref 0.169 V against 0.503 V, run B1).
-     - The pin and its one inverter drove the pass nfet, the pass pfet and
-       the clamp directly, so at vdd/2 all three conducted.
-     - Every pin feeds a pull-down, a Schmitt trigger and set and clear
-       inverters. The input_pins row holds nref within 5 mV with a pin at
-       vdd/2 or open (section 14).
    * - The operating point failed with "timestep too small" once the pin
        pull-down was 0.42/20.
      - The kit's nfet_01v8 model bin for L = 20 um at W = 0.42 um returns
@@ -988,11 +981,12 @@ Each failure met so far is listed with its cause and fix.
        weighs. With trim4 or trim0 at mid-supply the cutoff falls from
        2.032 MHz to 3.6 and 3.0 kHz at ff_hot and from 1.984 to 0.415 MHz
        at fs_hot, and the supply current falls to 52 % and 34 % of its
-       trimmed value there (run B1).
+       trimmed value there (run B1 before the pin buffers).
      - At mid-supply the bit's pass gate and its clamp conduct together, so
        they draw current from nref to vss through the bit's gate line, and
        every current that the reference sets falls with nref (0.503 to
        0.169 V at ff_hot).
-     - None made. The trim pins are logic inputs and must be driven to a
-       rail. A fix, not tried, is a buffer on each pin that keeps the pass
-       gate and the clamp from conducting together.
+     - Every pin feeds a pull-down, a Schmitt trigger and set and clear
+       inverters, so the pass gates and the clamp of a bit never conduct
+       together. The input_pins row holds nref within 5 mV with a pin at
+       vdd/2 or open (section 14).
