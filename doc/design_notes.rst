@@ -312,7 +312,7 @@ an 8.75/10 pair (run T2, the same deck with the pair edited) still failed
 the share at 0.82 V, as the output conductance of the kit's halo-implanted
 lvt device comes mostly from the drain's pull on its threshold rather than
 from its length. The input share at code 0 and 1.6 V falls only when the pair
-runs at a lower gm/Id (1.4 % with a 5/8 pair and Iu 1.4 times, attempt 3b
+runs at a lower gm/Id (1.4 % with a 5/8 pair and Iu 1.4 times, attempt 3c
 of section 13), which the tail DAC cannot carry at code 31. The window of
 about 15 mV each side of 0.855 V is therefore what the core holds, short of
 the 40 mV each side that a receiver's common-mode source would like.
@@ -741,36 +741,44 @@ The attempts are listed below. Each was run on the schematic with
 netlists edited as shown (run T1). The starting point reads -38.5 dB at tt
 and -37.2 dB at sf_cold on the schematic.
 
-=====  ========================================  ===========  ===========  ==========================================
-No.    Change against the drawn core             tt (dB)      sf_cold      Walls
-=====  ========================================  ===========  ===========  ==========================================
-1a     M6 100 to 50 um                           -39.8                     M4 margin falls by about 22 mV
-1b     1a, M4 and M5 8 to 4 um, XM8 at half      -40.0                     M4 16 mV at fs_hot, 70 C (20 mV asked)
+=====  ========================================  =======  =======  ==========================================
+No.    Change against the drawn core             tt       sf_cold  Walls
+=====  ========================================  =======  =======  ==========================================
+1a     M6 100 to 50 um                           -39.8             M4 margin falls by about 22 mV
+1b     1a, M4 and M5 8 to 4 um, XM8 at half      -40.0             M4 16 mV at fs_hot, 70 C (20 mV asked)
        current
-1c     p-well junction of the tail left out      -38.6                     no effect
-1d     XC1 or XC2 at half area                   -38.4, -38.6              no effect
-2a     M1 and M2 32 to 16 um                     -40.0                     M5 -34 mV at sf_cold, 0 C, code 31
-2b     2a with 1b                                -41.5                     as 2a
-2c     pair 3.5/4 (same W/L, a quarter of the    -41.7                     pair output conductance doubles, input
-       gate area)                                                          share over 2 % at fs_hot
-3a     2b with Iu doubled and C1, C2 at 1.5      -46.7 (2b),  -37.6 (1b)   pfet margin -59 mV at sf_cold, no good
-       times                                     -46.1 (1b)                supply at fs_hot
-3b     pair 5/8 with Iu 1.4 times                -43.3        -42.8        tail DAC -22 mV at fs, 1.4 V, 0 C,
-                                                                           code 31, M5 3.7 mV at sf_cold
-3c     3b with 8/4 DAC units                     -42.7        -42.3        tail DAC -13 mV at the same point
-3d     pair 5.25/6 or 6/7 with Iu 1.4 times      -40.6, -39.3 -38.7, -38.4 walls met, the trimmed code falls to 3
-                                                                           to 5 and the current with it
-=====  ========================================  ===========  ===========  ==========================================
+1c     p-well junction of the tail left out      -38.6             no effect
+1d     XC1 at half area                          -38.4             no effect
+1e     XC2 at half area                          -38.6             no effect
+2a     M1 and M2 32 to 16 um                     -40.0             M5 -34 mV at sf_cold, 0 C, code 31
+2b     2a with 1b                                -41.5             as 2a
+2c     pair 3.5/4 (same W/L, a quarter of the    -41.7             pair output conductance doubles, input
+       gate area)                                                  share over 2 % at fs_hot
+3a     2b with Iu doubled and C1, C2 at 1.5      -46.7             not run, since 2b already breaks M5
+       times
+3b     1b with Iu doubled and C1, C2 at 1.5      -46.1    -37.6    pfet margin -59 mV at sf_cold, no good
+       times                                                       supply at fs_hot
+3c     pair 5/8 with Iu 1.4 times                -43.3    -42.8    tail DAC -22 mV at fs, 1.4 V, 0 C,
+                                                                   code 31, M5 3.7 mV at sf_cold
+3d     3c with 8/4 DAC, reference and sink       -42.7    -42.3    tail DAC -13 mV at the same point
+       units
+3e     pair 5.25/6 with Iu 1.4 times             -40.6    -38.7    walls met, the trimmed code falls to 3
+                                                                   to 5 and the current with it
+3f     pair 6/7 with Iu 1.4 times                -39.3    -38.4    as 3e
+=====  ========================================  =======  =======  ==========================================
+
+All figures are THD in dB at 500 kHz.
 
 Less capacitance on d4 and smaller mirror diodes give 1.5 to 3 dB, each at
-the cost of a wall that the core already holds with 2 to 17 mV. A larger
-signal share of the tail current needs a lower gm/Id in the pair, and so a
-larger gate drive, which the tail DAC cannot give at code 31 and 1.4 V
-(attempt 3b). At a fixed gm/Id (attempt 3d) the trim search lowers the
-code and returns to the same current. The row therefore stays open with
-the adopted core at -36.3 dB at tt and -36.0 dB at sf_cold, extracted
-(run S1). The pseudo-differential mode of two matched filters remains the
-way to cancel HD2.
+the cost of a wall (M4 at fs_hot or M5 at sf_cold) that holds only 20 to
+30 mV. A larger signal share of the tail current needs a lower gm/Id in
+the pair, and so a larger gate drive, which the tail DAC cannot give at
+code 31 and 1.4 V (attempts 3c and 3d). At a fixed gm/Id (attempts 3e and
+3f) the trim search lowers the code and returns to the same current. The
+row therefore stays open. The adopted core reads -36.3 dB at tt, -35.9 dB
+at sf_cold, the worst corner, and -39.3 dB at fs_hot, the best (run S1,
+extracted). The pseudo-differential mode of two matched filters remains
+the way to cancel HD2.
 
 The adopted core moves margin instead. XM8 at 0.5/20 halves M6's current
 and raises Vsd4, which gives M4 at least 20 mV over its allowance at every
