@@ -235,9 +235,10 @@ is shown below (run V1, ``make sweep``, model). The grey lines mark the
 
 THD against tone frequency at 100 mVpp and against amplitude at 200 kHz,
 at tt and sf_cold, is shown below (run H1, ``make thd-curves``, extracted).
-The dashed line marks the -40 dB limit of the thd row. THD passes -40 dB
-between 300 and 400 kHz at 100 mVpp, so the wanted signal must stay under
-about 100 mVpp above 300 kHz to keep -40 dB.
+The dashed line marks the -40 dB limit of the thd row. At 100 mVpp THD
+passes -40 dB near 350 kHz at both corners, and at 200 kHz it passes
+-40 dB near 150 mVpp at sf_cold. HD2 leads, because the core is driven
+single-ended.
 
 .. image:: thd.png
    :width: 640
