@@ -556,16 +556,16 @@ parasitics.
 =========  ====  ======================  ======================
 Corner     Code  d1-g1 loop              d4-g4 loop
 =========  ====  ======================  ======================
-tt         0     7.5 dB, 3.8 MHz, 125    6.1 dB, 4.3 MHz, 135
-tt         31    7.2 dB, 12.2 MHz, 126   5.8 dB, 14.3 MHz, 140
-ss_cold    0     7.2 dB, 3.8 MHz, 125    5.6 dB, 4.2 MHz, 137
-ss_cold    31    6.9 dB, 12.3 MHz, 126   5.2 dB, 13.5 MHz, 142
-ff_hot     0     7.8 dB, 3.8 MHz, 126    6.4 dB, 4.3 MHz, 134
-ff_hot     31    7.5 dB, 11.8 MHz, 126   6.3 dB, 14.5 MHz, 139
-sf_cold    0     6.6 dB, 3.7 MHz, 129    4.7 dB, 3.8 MHz, 141
-sf_cold    31    6.2 dB, 11.3 MHz, 130   4.1 dB, 10.7 MHz, 148
-fs_hot     0     7.9 dB, 3.8 MHz, 124    6.2 dB, 4.0 MHz, 134
-fs_hot     31    7.8 dB, 12.0 MHz, 124   6.6 dB, 14.4 MHz, 137
+tt         0     7.6 dB, 3.6 MHz, 125    5.9 dB, 4.6 MHz, 141
+tt         31    7.3 dB, 11.6 MHz, 125   5.6 dB, 15.2 MHz, 144
+ss_cold    0     7.3 dB, 3.7 MHz, 125    5.5 dB, 4.5 MHz, 141
+ss_cold    31    7.0 dB, 11.8 MHz, 125   5.0 dB, 14.3 MHz, 146
+ff_hot     0     7.8 dB, 3.5 MHz, 126    6.3 dB, 4.6 MHz, 140
+ff_hot     31    7.5 dB, 11.0 MHz, 126   6.1 dB, 15.5 MHz, 144
+sf_cold    0     6.7 dB, 3.4 MHz, 129    4.5 dB, 3.8 MHz, 147
+sf_cold    31    6.2 dB, 10.5 MHz, 130   3.9 dB, 10.3 MHz, 153
+fs_hot     0     7.9 dB, 3.6 MHz, 125    6.4 dB, 4.5 MHz, 138
+fs_hot     31    7.9 dB, 11.5 MHz, 123   6.5 dB, 15.9 MHz, 140
 =========  ====  ======================  ======================
 
 Each entry gives the loop gain, the unity-gain frequency and the phase

@@ -296,7 +296,7 @@ following table.
        is not what the filter feels.
      - moderate
      - Budget dropped. C1/C2 is set from the magnitude Q at tt on the
-       extracted transconductors. The loops keep 123 to 148 degrees of phase
+       extracted transconductors. The loops keep 123 to 153 degrees of phase
        margin (design notes, loop table).
      - q_typical and peaking rows
    * - 24
