@@ -613,6 +613,34 @@ D1 and D10) and Q by about 4.5 % (0.715 against 0.684), so tt trims at code
 9 extracted and at code 10 on the schematic. The picture of
 the core is ``doc/ota_layout.png``, written by ``make png``.
 
+8.1 Stress in the matched rows
+------------------------------
+
+The kit's models carry the BSIM4 stress terms sa and sb, the distances from
+a gate to the two diffusion edges, which Magic does not extract. The
+mirror_stress row therefore runs a finger-level schematic of the core,
+``benches/ota_fingers.sp``, written from the schematic and the finger plan
+that the layout also reads, with every drawn finger at its drawn sa, sb
+and junction shares. The copy error at codes 0 and 31 is given below, the
+worse of the two codes, for the drawing as committed (run S1) and for the
+earlier drawing with its dummies on their own diffusion (run T3).
+
+=========  ===============  ================  ==============================
+Corner     As drawn (S1)    Earlier drawing   Earlier drawing without the
+                                              stress terms
+=========  ===============  ================  ==============================
+tt         0.06 %           20.4 %            0.05 %
+ss_cold    0.04 %           21.9 %            0.05 %
+ff_hot     0.22 %           18.8 %            0.20 %
+sf_cold    0.07 %           21.8 %            0.08 %
+fs_hot     0.64 %           18.2 %            0.53 %
+=========  ===============  ================  ==============================
+
+The rest of the copy error, about the same with and without the stress
+terms, comes from the forward-biased junctions and the devices' own drain
+voltages. The pair's offset from stress is under 0.012 mV as drawn, against
+1.02 to 1.04 mV for the earlier A B B A pair (run T3).
+
 9. Range crossings
 ==================
 
