@@ -269,8 +269,8 @@ and 31 first to check the range, and measures both neighbours of the result
 to check that they bracket 2 MHz, so it needs up to ten runs.
 
 The trim must be repeated when the die temperature moves. A code chosen at
-27 C and held at 0 or 70 C leaves the cutoff 5 % to 10 % off 2 MHz (run
-V1), 0.19 % to 0.29 % per kelvin. With the trimmed error below, the
+27 C and held at 0 or 70 C leaves the cutoff 4 % to 10 % off 2 MHz (run
+V1), 0.16 % to 0.27 % per kelvin. With the trimmed error below, the
 code holds the 4 % limit within about 8 K of the temperature at which it
 was chosen.
 
@@ -290,18 +290,18 @@ Term                                    Bound                       Source
 ======================================  ==========================  =======================
 Trim resolution, half the step at the   2.5 % (ff_hot, 0 C, code    run V1, model
 trimmed code                            3)
-Trimmed error, worst of 15 corner and   1.60 % (ff_hot, 70 C)       run V1, model
+Trimmed error, worst of 15 corner and   1.87 % (ff_hot, 27 C)       run V1, model
 temperature points
 Trimmed error of the transistors at     1.985 to 2.029 MHz,         run S1, extracted
 the five corners                        -0.8 % to +1.4 %
 Model against transistors, trimmed      0.12 % (sf_cold)            run S1, model against
 code                                                                extracted
-Model against transistors, every code   1.48 % (code 31, 0 C)       run V1, model against
+Model against transistors, every code   1.25 % (code 31, 0 C)       run V1, model against
 at tt, 0 to 70 C                                                    extracted
-Frequency reference of the trim         2.3 % allowed, the 4 %      arithmetic on the
+Frequency reference of the trim         2.0 % allowed, the 4 %      arithmetic on the
                                         less the worst trimmed      rows above
                                         error and the model error
-Temperature after trim                  0.19 % to 0.29 % per        run V1, model
+Temperature after trim                  0.16 % to 0.27 % per        run V1, model
                                         kelvin, 8 K allowed
 ======================================  ==========================  =======================
 

@@ -733,15 +733,15 @@ trimmed error, the largest step and the range margins at every corner and
 temperature. The Duntra datasheet gives the error budget and the trim
 procedure from them.
 
-Over the 15 points the trimmed error of the model is at most 1.60 %
-(ff_hot, 70 C), the step at a trimmed code at most 4.99 % (ff_hot, 0 C,
+Over the 15 points the trimmed error of the model is at most 1.87 %
+(ff_hot, 27 C), the step at a trimmed code at most 5.02 % (ff_hot, 0 C,
 code 3), and the cutoff rises with every code. The range margins are
-smallest at ss_cold, 70 C for code 31 (5.1 % above 2.2 MHz) and at ff_hot,
-0 C for code 0 (6.2 % below 1.8 MHz). A code chosen at 27 C and held at 0
-or 70 C leaves the cutoff up to 9.9 % off 2 MHz, so the code must be chosen
-at the operating temperature. Beside it, the transistors' code sweep at tt
-agrees with the model within 1.48 % at every code and temperature, worst at
-code 31 and 0 C (run V1).
+smallest at ss_cold, 70 C for code 31 (4.8 % above 2.2 MHz) and at ff_hot,
+0 C for code 0 (6.7 % below 1.8 MHz). A code chosen at 27 C and held at 0
+or 70 C leaves the cutoff up to 10.1 % off 2 MHz (sf_cold, 70 C), so the
+code must be chosen at the operating temperature. Beside it, the
+transistors' code sweep at tt agrees with the model within 1.25 % at every
+code and temperature, worst at code 31 and 0 C (run V1).
 
 The first sweep stopped at fs_hot, 0 C. There the inp path's transconductance
 at 2 MHz is 0.01 % above its 10 kHz value with 4.9 degrees of lag, which a

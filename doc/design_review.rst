@@ -407,9 +407,9 @@ following table.
      - thd_500k row, open at -35.9 to -39.3 dB (run S1), run H1 (make
        thd-curves)
    * - 34
-     - A code chosen at 27 C and held gives -9.9 % at 70 C (sf_cold) and
-       +7.7 % at 0 C (ss_cold), so a receiver that trims once leaves the
-       4 % window after a warm-up of about 8 K.
+     - A code chosen at 27 C and held gives -10.1 % at 70 C (sf_cold) and
+       +7.4 % at 0 C (ss_cold, run V1), so a receiver that trims once
+       leaves the 4 % window after a warm-up of about 8 K.
      - serious
      - The start-up calibration loop, which the lock already holds as rows.
        It is not built, so its rows stand in the pending list. The
