@@ -125,9 +125,11 @@ side.
 The runs behind the figures of these notes are named in the following
 table. All were made on 2026-12-25 with the circuit as committed, except
 the R runs of section 5.5, which were made on the schematic before the core
-was drawn. "Extracted" means the four transconductors extracted from the
-layout with their well junctions beside them, and the other blocks from
-their schematics.
+was drawn, runs D6 and D8, which were made on the core before XM3 went to
+3/8, XM8 to 0.5/20 and its rows were redrawn, and the T runs, which were
+made on edited copies as sections 8.1 and 13 say. "Extracted" means the
+four transconductors extracted from the layout with their well junctions
+beside them, and the other blocks from their schematics.
 
 =====  ===================================================================================  ==========================
 Run    Command                                                                              Netlist
@@ -138,10 +140,8 @@ D1     ``signoff sim signoff/duntra.toml code_sweep --corner tt --at temp=0,27,7
 D2     ``signoff sim signoff/duntra.toml device_table --corner C --at temp=0,70``           schematic (``--schematic``)
        for each of the five corners
 D3     ``make loop-margins``                                                                extracted
-D4     ``signoff sim signoff/duntra.toml headroom --corner C``                              extracted
-       ``--at vcm=0.80,0.82,0.84,0.85,0.86,0.88 --at temp=0,70`` for each corner
-D5     ``signoff sim signoff/duntra.toml thd --corner C --samples 0``                       extracted
-       ``--at vcm_level=0.8,0.85,0.9`` for tt, sf_cold and fs_hot
+D5     ``signoff sim signoff/duntra.toml thd --corner tt,sf_cold,fs_hot --samples 0``       extracted
+       ``--at vcm_level=0.80,0.85,0.90``
 D6     ``signoff sim signoff/duntra.toml ac --corner tt --samples 0`` and ``range``         extracted
        ``--corner ss_cold`` with C1 of 27, 28 and 29 units
 D7     ``signoff sim benches/design.toml replica_check --corner C --schematic``             schematic
@@ -464,7 +464,7 @@ replica_choice cases). Away from tt the extracted runs choose the finger set
 and the schematic runs the schematic set. At tt the kit shifts nothing, so
 the two sets read alike. On the schematic, where the ota's own devices can
 still be probed, the replicas agree with them to within 3e-12 mV and
-2e-12 % over Vds, Vdsat, Vgs, Vth and Id of all ten devices at 1.4 and
+4e-12 % over Vds, Vdsat, Vgs, Vth and Id of all ten devices at 1.4 and
 1.6 V, codes 0 and 31, at tt, fs_hot and sf_cold (run D7).
 
 The figures per corner are given below (run S1, extracted). The margins are
