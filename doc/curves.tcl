@@ -13,28 +13,8 @@ set picture  doc/response.png
 set label    P1
 set signoff  [expr {[info exists env(SIGNOFF)] ? $env(SIGNOFF) : "signoff"}]
 
-# Lines that void a run, as signoff counts them
-set error_pattern {^\s*(Error|ERROR|Fatal|FATAL)\M|^\s*error:|simulation\(s\) aborted|interrupted due to error|Timestep too small|no such command|Undefined parameter|Unable to open input file|Warning from checkvalid}
-
-proc fail {message} {
-    puts stderr "curves: $message"
-    exit 1
-}
-
-proc read_file {path} {
-    if {![file readable $path]} {
-        fail "cannot read $path"
-    }
-    set channel [open $path]
-    set text [read $channel]
-    close $channel
-    return $text
-}
-
-# The runs take minutes, so a missing plotter is reported before them.
-if {[auto_execok gnuplot] eq ""} {
-    fail "gnuplot is not on the path (Debian package gnuplot-nox)"
-}
+set tool     curves
+source [file join [file dirname [info script]] plot_runs.tcl]
 
 # ----------------------------------------------------------------------------
 # Corners of the sign-off configuration
@@ -92,15 +72,7 @@ foreach corner $corners {
     }
 
     set run [file join $out spec $bench $corner]
-    set run_log [read_file [file join $run run.log]]
-    foreach line [split $run_log \n] {
-        if {[regexp $error_pattern $line]} {
-            fail "ngspice error at $corner: [string trim $line]"
-        }
-    }
-    if {![regexp -line {^code = (\d+)\s*$} $run_log -> code]} {
-        fail "no trim code in [file join $run run.log]"
-    }
+    lassign [run_log [file join $run run.log]] run_log code
     if {![regexp -line {^fc_mhz = (\S+)\s*$} $run_log -> fc] || ![string is double -strict $fc]} {
         fail "no cutoff in [file join $run run.log]"
     }

@@ -27,37 +27,11 @@ set periods  4
 set step     5e-9
 set limit    -40
 
-# Lines that void a run, as signoff counts them
-set error_pattern {^\s*(Error|ERROR|Fatal|FATAL)\M|^\s*error:|simulation\(s\) aborted|interrupted due to error|Timestep too small|no such command|Undefined parameter|Unable to open input file|Warning from checkvalid}
-
-proc fail {message} {
-    puts stderr "thd_curves: $message"
-    exit 1
-}
-
-proc read_file {path} {
-    if {![file isfile $path] || ![file readable $path]} {
-        fail "cannot read $path"
-    }
-    set channel [open $path]
-    set text [read $channel]
-    close $channel
-    return $text
-}
-
-proc write_file {path text} {
-    set channel [open $path w]
-    puts -nonewline $channel $text
-    close $channel
-}
+set tool     thd_curves
+source [file join [file dirname [info script]] plot_runs.tcl]
 
 proc near {first second} {
     expr {abs($first - $second) <= 1e-6*max(abs($first), abs($second))}
-}
-
-# The runs take minutes, so a missing plotter is reported before them.
-if {[auto_execok gnuplot] eq ""} {
-    fail "gnuplot is not on the path (Debian package gnuplot-nox)"
 }
 
 # ----------------------------------------------------------------------------
@@ -118,17 +92,9 @@ proc run_folder {out corner tone amplitude} {
 }
 
 proc read_run {run tone} {
-    global error_pattern settle periods step
+    global settle periods step
     set log [file join $run run.log]
-    set text [read_file $log]
-    foreach line [split $text \n] {
-        if {[regexp $error_pattern $line]} {
-            fail "ngspice error in $log: [string trim $line]"
-        }
-    }
-    if {![regexp -line {^code = (\d+)\s*$} $text -> code]} {
-        fail "no trim code in $log"
-    }
+    lassign [run_log $log] text code
     if {![regexp -line {^thd_db = (\S+)\s*$} $text -> thd] || ![string is double -strict $thd]} {
         fail "no thd_db in $log"
     }
