@@ -673,7 +673,7 @@ foreach {name side} $range_rows {
                 fail "row $name has [llength $found] values at $corner, [plain $temp] C, not one"
             }
             set value [lindex $found 0]
-            set margin [expr {$side eq "max" ? 100.0*(1.0 - $value/$bound) : 100.0*($value/$bound - 1.0)}]
+            set margin [expr {100.0*[margin $row $value]/$bound}]
             dict set range_cells $corner [plain $temp] $name [list $value $margin]
             if {![dict exists $range_least $name] || $margin < [lindex [dict get $range_least $name] 0]} {
                 dict set range_least $name [list $margin "$corner, [plain $temp] C" [string trim "[plain $bound] $range_unit"]]
