@@ -592,7 +592,7 @@ foreach name $names {
 lappend lines "vcm outside its window"
 lappend lines "----------------------"
 lappend lines ""
-lappend lines "The window of vcm is 0.84 to 0.86 V with the transconductors extracted."
+lappend lines "Section 10 gives the window of vcm."
 lappend lines "At 0.80 and 0.90 V, with the code that the trim search picks at 0.85 V and"
 lappend lines "the input's DC level following vcm, the cutoff stays within"
 lappend lines "[range $fcs %.3f MHz], the passband gain within [range $gains %.2f dB]"

@@ -82,9 +82,10 @@ Pin         Type       Level and drive
 ==========  =========  ===========================================================
 vdd         supply     1.4 to 1.6 V, 45.4 to 46.4 uA at code 10 with iref
 vss         ground     0 V, substrate and every nfet bulk
-in          input      vcm plus the signal, 100 mVpp single-ended for the THD row,
-                       DC level within -20 to +40 mV of vcm, gate input, driven
-                       through 1 kOhm in every bench
+in          input      vcm plus the signal, 100 mVpp single-ended for the thd row,
+                       gate input, driven through 1 kOhm in every bench. The thd
+                       row holds with the DC level at vcm, and section 10 gives
+                       where it fails from 20 mV below to 40 mV above vcm
 vcm         input      0.85 V, 0.84 to 0.87 V, gate input of all four
                        transconductors, driven through 1 kOhm
 out         output     DC 0.32 (ss_cold) to 0.43 V (ff_hot), 0.37 V at tt, the
@@ -118,7 +119,7 @@ Any pin                                    vss - 0.3 V to         forward bias o
 ===================================
 
 The filter meets every binding row of section 7 under the conditions in
-the following table.
+the following table, as run at the five corners of section 6.
 
 ======================  ===================  =====================================================
 Quantity                Range                Note
@@ -128,8 +129,9 @@ Temperature             0 to 70 C            the trim must be repeated as sectio
 iref                    10 uA                from a source at vdd, errors in section 11
 vcm                     0.84 to 0.87 V       section 10
 Trim pins               0 V or vdd           an open pin reads 0, thresholds in section 5
-Signal at in            100 mVpp             single-ended, DC level within -20 to
-                                             +40 mV of vcm (section 10)
+Signal at in            100 mVpp             single-ended, DC level at vcm. From 20 mV
+                                             below to 40 mV above vcm the thd row fails
+                                             at some corners (section 10)
 Source impedance        1 kOhm               at in, vcm and each trim pin
 Load at out             2 pF                 MIM capacitor of the next stage
 ======================  ===================  =====================================================
@@ -257,12 +259,12 @@ The drawn transconductor core is shown below (``make png`` from the GDS of
 9.1 Procedure
 -------------
 
-The code is chosen at the operating corner, with iref, vcm and the supply
-at their operating levels. A tone at 2 MHz and one at 100 kHz are applied
-at in, and the cutoff lies above 2 MHz when the gain at 2 MHz is within
-3 dB of the gain at 100 kHz. The code is found bit by bit from the MSB. A
-bit is kept when the cutoff is still below 2 MHz with it set, which takes
-five measurements. A sixth compares the result with the code above it, and
+The code is chosen at the operating corner, with iref, vcm, the DC level
+of in and the supply at their operating levels. A tone at 2 MHz and one at
+100 kHz are applied at in, and the cutoff lies above 2 MHz when the gain at
+2 MHz is within 3 dB of the gain at 100 kHz. The code is found bit by bit
+from the MSB. A bit is kept when the cutoff is still below 2 MHz with it
+set, which takes five measurements. A sixth compares the result with the code above it, and
 the code nearer 2 MHz in gain is kept. The benches' own search
 (``benches/measure/trim.ctl``) does the same with AC runs, measures codes 0
 and 31 first to check the range, and measures both neighbours of the result
@@ -328,11 +330,19 @@ extracted). THD moves by less than 1 dB from 0.80 to 0.90 V except at
 sf_cold and 0.90 V (run D5, extracted).
 
 The filter passes DC, so int and lp follow the DC level of in, and the
-pairs of the damping transconductors see its difference from vcm. The DC
-level of in may lie from 20 mV below to 40 mV above vcm, where the thd row
-holds at every corner (run D13, extracted). At 30 and 40 mV below vcm THD
-reaches -38.7 and -37.5 dB at sf_cold. An AC-coupled source should
-therefore be biased from vcm itself.
+pairs of the damping transconductors see its difference from vcm. The thd
+row holds with the DC level of in at vcm. It fails with that level 20 mV
+below vcm at 0 C on ff transistors, at 1.4 and at 1.6 V, where the trimmed
+code is low and the pairs run in weak inversion, and with it 40 mV above a
+vcm of 0.87 V at sf_cold, where the output cascode M5 of gm1 leaves
+saturation on the signal's peaks (Duntra design review, finding 43). Run D13
+(extracted) ran each corner at its own supply and temperature with vcm at
+0.85 V only. There the thd row holds from 20 mV below to 40 mV above vcm,
+and at 30 and 40 mV below vcm THD reaches -38.7 and -37.5 dB at sf_cold.
+An AC-coupled source should therefore be biased from vcm itself.
+
+The cutoff moves with the DC level of in, so the code is chosen again when
+that level changes (section 9.1).
 
 11. Behaviour with bad inputs
 =============================
@@ -366,7 +376,9 @@ stand open in the sign-off's pending list.
        the Duntra design notes).
    * - thd_stretch
      - -45.4 dB at sf_cold against at most -46 dB (run S1, extracted). The
-       other four corners reach -46.4 dB or better.
+       other four corners reach -46.4 dB or better. THD is worse at 0 C on
+       ff, tt and fs transistors than at the five corners, and the row is
+       missed there as well (Duntra design review, finding 43).
      - A stretch row, which gates nothing.
    * - The start-up calibration loop and its rows (calibrated_cutoff,
        calibrated_cutoff_mismatch, logic_bench, logic_reset, logic_routing,

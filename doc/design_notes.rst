@@ -262,10 +262,12 @@ Over the 10 mismatch samples at tt the passband gain stays within -0.45 to
 -0.21 dB and THD within -47.3 to -44.4 dB, and the output offset sigma over
 30 samples is 3.44 mV (run S1). THD at the trimmed code is -46.4, -47.4,
 -46.6, -45.4 and -49.5 dB at tt, ss_cold, ff_hot, sf_cold and fs_hot (run
-S1), so the -46 dB stretch row is missed at sf_cold only. At tt the output
-noise is 143.6 uVrms and the supply current 44.8 uA at code 9. The filter
-settles within 39.7 us of the supply ramp at every corner, the slowest node
-being at ss_cold (run S1).
+S1), so of the five corners the -46 dB stretch row is missed at sf_cold
+only. THD is worse at 0 C on ff, tt and fs transistors than at the five
+corners, and the stretch row is missed there as well (Duntra design review,
+finding 43). At tt the output noise is 143.6 uVrms and the supply current
+44.8 uA at code 9. The filter settles within 39.7 us of the supply ramp at
+every corner, the slowest node being at ss_cold (run S1).
 
 4. Common-mode level
 ====================
@@ -339,9 +341,15 @@ The DC level of in against vcm matters far more, because the filter passes
 DC, so int and lp follow in while the pairs of gm2 and gm4 see the
 difference. THD of the 200 kHz tone against that difference is given below
 (run D13, ``signoff sim signoff/duntra.toml thd --corner C --samples 0
---at in_offset=-0.04,...,0.04`` at the five corners, extracted). The thd
-row holds at every corner from 20 mV below to 40 mV above vcm, and sf_cold
-comes within 0.2 dB of the limit at both ends.
+--at in_offset=-0.04,...,0.04`` at the five corners, extracted). Each
+corner ran at its own supply and temperature with vcm at 0.85 V only, and
+there the thd row holds from 20 mV below to 40 mV above vcm, with sf_cold
+within 0.2 dB of the limit at both ends. Across the vcm window and the
+supply and temperature ranges the thd row holds with the DC level of in at
+vcm. It fails with that level 20 mV below vcm at 0 C on ff transistors, at
+1.4 and at 1.6 V, and 40 mV above a vcm of 0.87 V at sf_cold, where M5 of
+gm1 leaves saturation on the signal's peaks (Duntra design review, finding
+43).
 
 =========  ======  ======  ======  ======  ======  ======  ======  ======  ======
 Corner     -40 mV  -30 mV  -20 mV  -10 mV  0       +10 mV  +20 mV  +30 mV  +40 mV
@@ -355,9 +363,12 @@ fs_hot     -41.9   -43.5   -44.8   -46.9   -49.5   -52.2   -55.4   -56.1   -52.7
 
 A static difference unbalances the pairs of gm1 and gm3 one way and those of
 gm2 and gm4 the other, and the even-order product of that imbalance adds to
-the core's own HD2 on one side and cancels it on the other. The
-cancellation is not used, because it depends on the corner and on each
-pair's offset (3.4 mV sigma at out).
+the core's own HD2 on one side and cancels it on the other. At 0 C on ff
+transistors the trimmed code is low and the pairs run in weak inversion,
+where the imbalance adds most. The cancellation is not used, because it
+depends on the corner and on each pair's offset (3.4 mV sigma at out). The
+cutoff also moves with the DC level of in, so the trim code is chosen with
+in at its operating level.
 
 5. Headroom of the level-shifted load
 =====================================

@@ -22,11 +22,12 @@ design notes.
 Findings 1 to 10 come from the first reading of the plan, findings 11 and 12
 from a second reading, and findings 13 to 29 from the review of the first cut.
 Findings 30 and 31 were made on the plan's model when it was first built,
-with the model bench's own runs. Findings 32 to 42 come from a review of the
+with the model bench's own runs. Findings 32 to 43 come from a review of the
 built filter: a reading of every netlist and bench with short runs at one
 corner, single-device runs of the drawn core's stress terms, a new user's
-run of the README, a reading of the datasheet, and a study of the
-distortion against tone frequency.
+run of the README, a reading of the datasheet with runs at the crossings of
+process, supply and temperature, and a study of the distortion against tone
+frequency.
 Every measurement repair in the table has at least one named test case that
 fails on the measurement that it replaced. All findings are listed in the
 following table.
@@ -487,3 +488,9 @@ following table.
        limit and writes the range margins from the transistor run.
      - tests/cases/tables (two_sided, nearest_edge, range_missing_point,
        range_two_values), doc/range_margins.rst
+   * - 43
+     - THD fails with in 20 mV below vcm at ff, 0 C and 40 mV above 0.87 V
+       at sf_cold, the stretch row at 0 C, and trims ignored in's level.
+     - moderate
+     - The datasheet says so.
+     - datasheet sections 4, 6, 10

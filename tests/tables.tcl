@@ -41,7 +41,9 @@ set good {
     {characteristics "Cutoff after trim" "3 corners" min 1.960}
     {characteristics "Cutoff after trim" "3 corners" typ 2.000}
     {characteristics "Cutoff after trim" "3 corners" max 2.050}
-    {characteristics "Cutoff after trim" "3 corners" condition "3 corners, 1.4 to 1.6 V, 0 to 70 C, trimmed code"}
+    {characteristics "Cutoff after trim" "3 corners" condition "3 corners of section 6, each at its own supply and temperature, trimmed code"}
+    {characteristics "Cutoff at code 0" ", 0 C," condition "3 corners of section 6, each at its own supply, 0 C, code 0"}
+    {characteristics "Output noise" "tt, 1.5 V, 27 C" condition "tt, 1.5 V, 27 C, trimmed code"}
     {characteristics "Cutoff at code 0" ", 0 C," min 1.300}
     {characteristics "Cutoff at code 0" ", 0 C," typ 1.400}
     {characteristics "Cutoff at code 0" ", 0 C," max 1.700}

@@ -24,7 +24,7 @@ The blocks and the signal path are shown below.
 
 ## 2. Results
 
-Every figure below comes from run S1, `signoff run signoff/duntra.toml` on 2026-12-25. In that run the four transconductors are the netlist that Magic extracts from the drawn core (capacitance only), with the well junctions of `spice/ota_wells.sp` beside each, and the bias generator, trim DAC and buffer are schematics. The source column says "extracted" for that arrangement. signoff itself labels every row of this configuration "on the schematic" and writes `schematic` in its values.csv, because it names a row by the configuration's kind and not by what `cells.spice` holds, so that label also covers the extracted core here. The drawn core alone passes run S2, `signoff run signoff/ota.toml`, with zero DRC errors, an LVS match and an area of 3128 µm². The model_agreement row compares the filter built from the Verilog-A transconductor, characterised on the extracted core at the same corner and code, with the transistors. Rows marked as the project's own are not in the specification. The worst value of a row is the one nearest its limit. The Duntra datasheet gives the pins, ratings, operating conditions, characteristics over the corners, curves, trim procedure, error budget and the behaviour with bad inputs.
+Every figure below comes from run S1, `signoff run signoff/duntra.toml` on 2026-12-25. In that run the four transconductors are the netlist that Magic extracts from the drawn core (capacitance only), with the well junctions of `spice/ota_wells.sp` beside each, and the bias generator, trim DAC and buffer are schematics. The source column says "extracted" for that arrangement. signoff itself labels every row of this configuration "on the schematic" and writes `schematic` in its values.csv, because it names a row by the configuration's kind and not by what `cells.spice` holds, so that label also covers the extracted core here. The drawn core alone passes run S2, `signoff run signoff/ota.toml`, with zero DRC errors, an LVS match and an area of 3128 µm². The model_agreement row compares the filter built from the Verilog-A transconductor, characterised on the extracted core at the same corner and code, with the transistors. Rows marked as the project's own are not in the specification. The worst value of a row is the one nearest its limit over the five corners of the run, each at its own supply and temperature. The Duntra datasheet gives the pins, ratings, operating conditions, characteristics over the corners, curves, trim procedure, error budget and the behaviour with bad inputs.
 
 | Row | Limit | tt | Worst corner and value | Source | Status |
 |---|---|---|---|---|---|
@@ -54,11 +54,11 @@ Every figure below comes from run S1, `signoff run signoff/duntra.toml` on 2026-
 | input_pins (project's own) | at most 5 mV | under 0.001 mV | 0.0002 mV at ff_hot | schematic | met |
 | thd_500k (project's own) | at most −40 dB | −36.3 dB | −35.9 dB at sf_cold (−39.3 dB at fs_hot, the best) | extracted | missed at every corner (pending) |
 | offset_sigma (stretch) | at most 5 mV | 3.44 mV, 30 samples | tt samples only | extracted | met |
-| thd_stretch (stretch) | at most −46 dB | −46.4 dB | −45.4 dB at sf_cold | extracted | missed at sf_cold |
+| thd_stretch (stretch) | at most −46 dB | −46.4 dB | −45.4 dB at sf_cold | extracted | missed at sf_cold, and at 0 °C on ff, tt and fs transistors (Duntra design review, finding 43) |
 | headroom_stacked_rival (stretch) | at least 1.4 V, ss_cold | not judged | 1.61 V (no good supply) at ss_cold | schematic rival | met |
 | level_shift_loops_drawn (drawn ota alone) | at most 10 % | 0 % | 0 % at every corner | extracted | met (run S2) |
 
-The planted circuit faults sink_divider_one_unit and damping_tail_short_unit fail the headroom and model_agreement rows in run S1, and the planted layout fault bypass_plate_on_d2 fails LVS in run S2. Run S1 ends with `SIGNOFF OPEN duntra`: every item that fails is in the pending list, which holds the rows of the start-up calibration loop (not built yet) and the thd_500k row of the project's own, missed at every corner after three recorded attempts. The THD stretch row at sf_cold is printed and gates nothing. The thinnest margins are those of M1 at fs_hot, 70 °C, code 0 and 1.6 V (19.5 mV over the 50 mV that the saturation rows add), M4 at the same point (22.1 mV) and THD at sf_cold. The Duntra design notes give the device table per corner, the walls, the loop phase margins, the common-mode window, the distortion attempts, every sizing tried and the design failures. The Duntra range crossings page gives the shortest benches at the crossings of the specified ranges.
+The planted circuit faults sink_divider_one_unit and damping_tail_short_unit fail the headroom and model_agreement rows in run S1, and the planted layout fault bypass_plate_on_d2 fails LVS in run S2. Run S1 ends with `SIGNOFF OPEN duntra`: every item that fails is in the pending list, which holds the rows of the start-up calibration loop (not built yet) and the thd_500k row of the project's own, missed at every corner after three recorded attempts. The THD stretch row, missed at sf_cold and at 0 °C on ff, tt and fs transistors, is printed and gates nothing. The thinnest margins are those of M1 at fs_hot, 70 °C, code 0 and 1.6 V (19.5 mV over the 50 mV that the saturation rows add), M4 at the same point (22.1 mV) and THD, which comes nearer its limit at 0 °C on ff transistors than at any of the five corners (Duntra design review, finding 43). The Duntra design notes give the device table per corner, the walls, the loop phase margins, the common-mode window, the distortion attempts, every sizing tried and the design failures. The Duntra range crossings page gives the shortest benches at the crossings of the specified ranges.
 
 ## 3. Use
 
