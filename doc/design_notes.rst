@@ -127,7 +127,9 @@ table. All were made on 2026-12-25 with the circuit as committed, except
 the R runs of section 5.5, which were made on the schematic before the core
 was drawn, runs D6 and D8, which were made on the core before XM3 went to
 3/8, XM8 to 0.5/20 and its rows were redrawn, and the T runs, which were
-made on edited copies as sections 8.1 and 13 say. "Extracted" means the
+made on edited copies as sections 8.1 and 13 say. Runs S1 and B1 were made
+again on 2026-12-26 on the same circuit, with every figure unchanged.
+"Extracted" means the
 four transconductors extracted from the layout with their well junctions
 beside them, and the other blocks from their schematics.
 
