@@ -129,9 +129,9 @@ was drawn, runs D6 and D8, which were made on the core before XM3 went to
 3/8, XM8 to 0.5/20 and its rows were redrawn, and the T runs, which were
 made on edited copies as sections 8.1 and 13 say. Runs S1 and B1 were made
 again on 2026-12-26 on the same circuit, with every figure unchanged.
-"Extracted" means the
-four transconductors extracted from the layout with their well junctions
-beside them, and the other blocks from their schematics.
+"Extracted" means the four transconductors extracted from the layout with
+their well junctions beside them, and the other blocks from their
+schematics.
 
 =====  ===================================================================================  ==========================
 Run    Command                                                                              Netlist
