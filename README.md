@@ -24,7 +24,7 @@ The blocks and the signal path are shown below.
 
 ## 2. Results
 
-Every figure below comes from run S1, `signoff run signoff/duntra.toml` on 2026-12-25. In that run the four transconductors are the netlist that Magic extracts from the drawn core (capacitance only), with the well junctions of `spice/ota_wells.sp` beside each, and the bias generator, trim DAC and buffer are schematics. The source column says "extracted" for that arrangement. signoff itself labels every row of this configuration "on the schematic" and writes `schematic` in its values.csv, because it names a row by the configuration's kind and not by what `cells.spice` holds, so that label also covers the extracted core here. The drawn core alone passes run S2, `signoff run signoff/ota.toml`, with zero DRC errors, an LVS match and an area of 3128 µm². The model_agreement row compares the filter built from the Verilog-A transconductor, characterised on the extracted core at the same corner and code, with the transistors. Rows marked as the project's own are not in the specification. The worst value of a row is the one nearest its limit over the five corners of the run, each at its own supply and temperature. The Duntra datasheet gives the pins, ratings, operating conditions, characteristics over the corners, curves, trim procedure, error budget and the behaviour with bad inputs.
+Every figure below comes from run S1, `signoff run signoff/duntra.toml` on 2026-12-25. In that run the four transconductors are the netlist that Magic extracts from the drawn core (capacitance only), with the well junctions of `spice/ota_wells.sp` beside each, and the bias generator, trim DAC and buffer are schematics. The source column says "extracted" for that arrangement. signoff itself labels every row of this configuration "on the schematic" and writes `schematic` in its values.csv, because it names a row by the configuration's kind and not by what `cells.spice` holds, so that label also covers the extracted core here. The drawn core alone passes run S2, `signoff run signoff/ota.toml`, with zero DRC errors, an LVS match and an area of 3128 µm². The model_agreement row compares the filter built from the Verilog-A transconductor, characterised on the extracted core at the same corner and code, with the transistors. Rows marked as the project's own are not in the specification. The worst value of a row is the one nearest its limit over the corners, temperatures and samples that the row names. Each of the five corners runs at its own supply and temperature, so a row run at the corners alone leaves out the crossings of process with the other ends of those ranges. The Duntra datasheet gives the pins, ratings, operating conditions, characteristics over the corners, curves, trim procedure, error budget and the behaviour with bad inputs.
 
 | Row | Limit | tt | Worst corner and value | Source | Status |
 |---|---|---|---|---|---|
